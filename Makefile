@@ -1,0 +1,68 @@
+SHELL := /bin/bash
+CONFIG := signoff/figdal.toml
+CORNERS := tt slow fast slow_cold
+
+CELLS := reg12 bias_gen delay_cell starve_bias clk_buf hit_buf pfd cp ota5t idac4 \
+         tap_sense first_edge gray_counter ta_core level_up
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+RTL := rtl/figdal_ctrl.sv rtl/figdal_code.sv rtl/figdal_logic.sv
+
+XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
+          --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists rtl typ corners ripple step-check test unit signoff pending
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/home/.xschem:
+	mkdir -p $@
+
+build/spice/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
+	mkdir -p build/spice
+	$(XSCHEM) -o $(CURDIR)/build/spice $< >build/spice/$*.log 2>&1
+	test -s $@
+
+# logic: compiled for the analog benches, read by Yosys for the gate count
+rtl: build/rtl/figdal_bench.vvp build/rtl/figdal_logic.json
+
+build/rtl/figdal_bench.vvp: $(RTL) benches/figdal_bench.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/figdal_logic.json: $(RTL)
+	mkdir -p build/rtl
+	yosys -q -p "read_slang $^ --top figdal_logic; synth -top figdal_logic; write_json $@" >build/rtl/yosys.log 2>&1
+
+typ: all
+	signoff sim $(CONFIG) sweep --corner tt
+
+corners: all
+	for corner in $(CORNERS); do signoff sim $(CONFIG) sweep --corner $$corner || exit 1; done
+	signoff sim $(CONFIG) line_mc --corner tt --samples 10
+
+ripple: all
+	for corner in $(CORNERS); do signoff sim $(CONFIG) ripple --corner $$corner || exit 1; done
+
+# one hit at 1 ps steps against the same hit at 5 ps, on the files of the last typical sweep
+step-check: all
+	test -s build/signoff/figdal.sim.sweep/spec/sweep/tt/header.spice || signoff sim $(CONFIG) sweep --corner tt
+	for step in 5p 1p; do \
+	  mkdir -p build/step/$$step && \
+	  SIGNOFF_DIR=$(CURDIR)/build/step/$$step SIGNOFF_VDD=1.8 SIGNOFF_REF_SCALE=1.0 \
+	  SIGNOFF_HEADER=$(CURDIR)/build/signoff/figdal.sim.sweep/spec/sweep/tt/header.spice \
+	  SIGNOFF_NETLIST=$(CURDIR)/build/signoff/figdal.sim.sweep/spec/sweep/tt/cells.spice \
+	  tclsh benches/channel.tcl step $$step || exit 1; done
+
+unit:
+	tclsh tests/measure.test
+
+signoff: all
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: all unit signoff pending

@@ -1,0 +1,67 @@
+FIGDAL channel, whole circuit with its logic in Icarus
+.include spice/dll.spice
+.include spice/figdal.spice
+
+* drivers between the logic model and the analog pins
+.subckt logic_driver in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends logic_driver
+
+* supply through the package, reference and trim pins
+vsupply vdd_pcb 0 @SUPPLY@
+rpackage vdd_pcb vdd_pkg 0.5
+lpackage vdd_pkg vdd 1n
+vref vref_src 0 {1.5*ref_scale}
+rref vref_src vref_reg 10k
+vtrim3 trim[3] 0 {vdd}
+vtrim2 trim[2] 0 0
+vtrim1 trim[1] 0 0
+vtrim0 trim[0] 0 0
+
+* clock with its rising fronts at 1 ns + n 6.25 ns, and the hits
+vclock clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 3.075n 6.25n)
+rclock clk_src clk 50
+vhit hit_src 0 pwl(@HITS@)
+rhit hit_src hit 50
+vreset rst_n 0 {vdd}
+
+xdut vdd 0 vref_reg clk hit trim[3] trim[2] trim[1] trim[0] hold_n count_rst_n
++ done_h @FIRED@
++ @FINE@
++ cnt_r_h[1] cnt_r_h[0] cnt_f_h[1] cnt_f_h[0] tap8_h tap16_h tap24_h figdal_core
+
+* logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
+.model channel_logic d_cosim simulation="ivlng" sim_args=["figdal_bench.vvp"] delay=@LOGIC_DELAY@
+ainputs [clk rst_n tap8_h tap16_h tap24_h done_h @FIRED@ @FINE@ cnt_r_h[1] cnt_r_h[0] cnt_f_h[1] cnt_f_h[0]]
++ [d_clk d_rst_n d_tap8 d_tap16 d_tap24 d_done @D_FIRED@ @D_FINE@ d_cr1 d_cr0 d_cf1 d_cf0] to_logic
+alogic [d_clk d_rst_n d_tap8 d_tap16 d_tap24 d_done @D_FIRED@ @D_FINE@ d_cr1 d_cr0 d_cf1 d_cf0]
++ [d_hold_n d_count_rst_n d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ channel_logic
+aoutputs [d_hold_n d_count_rst_n d_valid] [hold_logic count_logic valid] from_logic
+xdrive_hold hold_logic hold_n vdd 0 logic_driver
+xdrive_count count_logic count_rst_n vdd 0 logic_driver
+
+.ic v(xdut.vctrl)=@VCTRL@
+
+.control
+set num_threads=1
+save v(valid) v(xdut.vddl_cnv) v(xdut.vddl_dll) v(xdut.vctrl)
+tran 2p @TSTOP@ 0 @MAXSTEP@
+meas tran vddl_cnv_v find v(xdut.vddl_cnv) at=@QUIET@
+meas tran vddl_dll_v find v(xdut.vddl_dll) at=@QUIET@
+meas tran vddl_cnv_min min v(xdut.vddl_cnv) from=@QUIET@ to=@TSTOP@
+meas tran vddl_dll_min min v(xdut.vddl_dll) from=@QUIET@ to=@TSTOP@
+meas tran vctrl_start find v(xdut.vctrl) at=@QUIET@
+meas tran vctrl_end find v(xdut.vctrl) at=@TSTOP@
+let droop_cnv = 1000*(vddl_cnv_v - vddl_cnv_min)
+let droop_dll = 1000*(vddl_dll_v - vddl_dll_min)
+echo "vddl_cnv_droop_mv = $&droop_cnv"
+echo "vddl_dll_droop_mv = $&droop_dll"
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,46 @@
+`timescale 1ps / 1ps
+
+// logic of the channel as the analog benches run it, with a record of every valid code
+module figdal_bench (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        tap8,
+    input  logic        tap16,
+    input  logic        tap24,
+    input  logic        done,
+    input  logic [32:1] fired,
+    input  logic [23:0] fine,
+    input  logic [1:0]  count_rise,
+    input  logic [1:0]  count_fall,
+    output logic        hold_n,
+    output logic        count_rst_n,
+    output logic        valid,
+    output logic        missed,
+    output logic [9:0]  code
+);
+
+    figdal_logic core (.*);
+
+    // the analog benches start from a locked DLL (.ic on vctrl), so the logic starts
+    // released and locked as well
+    initial begin
+        core.control.rst_sync     = 2'b11;
+        core.control.count_delay  = 2'd3;
+        core.control.hold_count   = '0;
+        core.control.guard_count  = '0;
+        core.control.hold_n       = 1'b1;
+        core.control.tap_meta     = 3'b100;
+        core.control.tap_sync     = 3'b100;
+        core.control.request      = 1'b0;
+        core.control.answer       = 1'b0;
+        core.control.request_sync = 2'b00;
+    end
+
+    integer record;
+    initial record = $fopen("codes.txt", "w");
+    always @(posedge valid) begin
+        $fdisplay(record, "%0d %0d %0d", $time, code, missed);
+        $fflush(record);
+    end
+
+endmodule

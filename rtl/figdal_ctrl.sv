@@ -1,0 +1,81 @@
+`timescale 1ps / 1ps
+
+module figdal_ctrl #(
+    parameter int HOLD_CYCLES = 32,
+    parameter int GUARD_CYCLES = 4
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic tap8,
+    input  logic tap16,
+    input  logic tap24,
+    input  logic done,
+    output logic hold_n,
+    output logic count_rst_n,
+    output logic capture,
+    output logic valid
+);
+
+    // reset synchroniser
+    logic [1:0] rst_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rst_sync <= '0;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    wire run = rst_sync[1];
+
+    // the counter leaves reset at the fourth edge after rst_n is sampled high, so count 0
+    // starts on the range-counter step at which the chip released rst_n
+    logic [1:0] count_delay;
+    always_ff @(posedge clk)
+        if (!run)                     count_delay <= '0;
+        else if (count_delay != 2'd3) count_delay <= count_delay + 2'd1;
+    assign count_rst_n = (count_delay == 2'd3);
+
+    // lock guard: tap8 high, or tap16 high with tap24 low, means more than one rising wave
+    logic [2:0] tap_meta, tap_sync;
+    always_ff @(posedge clk) begin
+        tap_meta <= {tap24, tap16, tap8};
+        tap_sync <= tap_meta;
+    end
+    wire wrong_wave = tap_sync[0] | (tap_sync[1] & ~tap_sync[2]);
+
+    logic [$clog2(HOLD_CYCLES+1)-1:0] hold_count;
+    logic [$clog2(GUARD_CYCLES+1)-1:0] guard_count;
+    always_ff @(posedge clk) begin
+        if (!run) begin
+            hold_count  <= '0;
+            guard_count <= '0;
+            hold_n      <= 1'b0;
+        end else if (!hold_n) begin
+            guard_count <= '0;
+            if (hold_count == HOLD_CYCLES[$bits(hold_count)-1:0]) hold_n <= 1'b1;
+            else hold_count <= hold_count + 1'b1;
+        end else if (wrong_wave) begin
+            if (guard_count == GUARD_CYCLES[$bits(guard_count)-1:0] - 1'b1) begin
+                hold_n     <= 1'b0;
+                hold_count <= '0;
+            end else guard_count <= guard_count + 1'b1;
+        end else guard_count <= '0;
+    end
+
+    // hand-over: done toggles a request, the clock side answers after two flops
+    logic request, answer;
+    logic [1:0] request_sync;
+    assign capture = (request == answer);
+    always_ff @(posedge done or negedge rst_n)
+        if (!rst_n)        request <= 1'b0;
+        else if (capture)  request <= ~request;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            request_sync <= '0;
+            answer       <= 1'b0;
+        end else begin
+            request_sync <= {request_sync[0], request};
+            answer       <= request_sync[1];
+        end
+
+    // valid for the one cycle between the second flop and the answer
+    assign valid = request_sync[1] ^ answer;
+
+endmodule

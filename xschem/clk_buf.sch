@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {input stage on vdd, same sizes as hit_buf} -40 -380 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=clk}
+C {devices/opin.sym} -200 -300 0 0 {name=p2 lab=clk_l}
+C {devices/opin.sym} -200 -260 0 0 {name=p3 lab=clk_cnt}
+C {devices/iopin.sym} -300 -220 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -300 -180 0 0 {name=p5 lab=vddl}
+C {devices/iopin.sym} -300 -140 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=clk}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l4 lab=clkb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=clkb}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l7 lab=clk}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l8 lab=vss}
+T {line and pfd driver on vddl, as hit_buf output stage} 160 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M3 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l9 lab=vddl}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l10 lab=vddl}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l11 lab=clkb}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l12 lab=clk_l}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=M4 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -90 0 0 {name=l13 lab=clk_l}
+C {devices/lab_pin.sym} 220 -60 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 180 -60 0 0 {name=l15 lab=clkb}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l16 lab=vss}
+T {counter clock driver} 360 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l17 lab=vddl}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l18 lab=vddl}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l19 lab=clkb}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l20 lab=clk_cnt}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -90 0 0 {name=l21 lab=clk_cnt}
+C {devices/lab_pin.sym} 420 -60 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l23 lab=clkb}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l24 lab=vss}
