@@ -16,10 +16,10 @@ rpackage vdd_pcb vdd_pkg 0.5
 lpackage vdd_pkg vdd 1n
 vref vref_src 0 {1.5*ref_scale}
 rref vref_src vref_reg 10k
-vtrim3 trim[3] 0 {vdd}
-vtrim2 trim[2] 0 0
-vtrim1 trim[1] 0 0
-vtrim0 trim[0] 0 0
+vtrim3 trim3 0 {vdd}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * clock with its rising fronts at 1 ns + n 6.25 ns, and the hits
 vclock clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 3.075n 6.25n)
@@ -28,16 +28,16 @@ vhit hit_src 0 pwl(@HITS@)
 rhit hit_src hit 50
 vreset rst_n 0 {vdd}
 
-xdut vdd 0 vref_reg clk hit trim[3] trim[2] trim[1] trim[0] hold_n count_rst_n
+xdut vdd 0 vref_reg clk hit trim3 trim2 trim1 trim0 hold_n count_rst_n
 + done_h @FIRED@
 + @FINE@
-+ cnt_r_h[1] cnt_r_h[0] cnt_f_h[1] cnt_f_h[0] tap8_h tap16_h tap24_h figdal_core
++ cnt_r_h1 cnt_r_h0 cnt_f_h1 cnt_f_h0 tap8_h tap16_h tap24_h figdal_core
 
 * logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 .model channel_logic d_cosim simulation="ivlng" sim_args=["figdal_bench.vvp"] delay=@LOGIC_DELAY@
-ainputs [clk rst_n tap8_h tap16_h tap24_h done_h @FIRED@ @FINE@ cnt_r_h[1] cnt_r_h[0] cnt_f_h[1] cnt_f_h[0]]
+ainputs [clk rst_n tap8_h tap16_h tap24_h done_h @FIRED@ @FINE@ cnt_r_h1 cnt_r_h0 cnt_f_h1 cnt_f_h0]
 + [d_clk d_rst_n d_tap8 d_tap16 d_tap24 d_done @D_FIRED@ @D_FINE@ d_cr1 d_cr0 d_cf1 d_cf0] to_logic
 alogic [d_clk d_rst_n d_tap8 d_tap16 d_tap24 d_done @D_FIRED@ @D_FINE@ d_cr1 d_cr0 d_cf1 d_cf0]
 + [d_hold_n d_count_rst_n d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
@@ -47,6 +47,9 @@ xdrive_hold hold_logic hold_n vdd 0 logic_driver
 xdrive_count count_logic count_rst_n vdd 0 logic_driver
 
 .ic v(xdut.vctrl)=@VCTRL@
+
+* the bridges would cut trtol to 1 for the whole circuit; the analog default is kept
+.option xtrtol=7
 
 .control
 set num_threads=1

@@ -117,11 +117,11 @@ if {$mode eq "ripple"} {
 }
 
 set fired {}
-for {set k 32} {$k >= 1} {incr k -1} {lappend fired "fired_h\[$k\]"}
+for {set k 32} {$k >= 1} {incr k -1} {lappend fired "fired_h$k"}
 set fine {}
-for {set k 23} {$k >= 0} {incr k -1} {lappend fine "fine_h\[$k\]"}
-set d_fired [lmap name $fired {string map {fired_h\[ d_fired ] {}} $name}]
-set d_fine [lmap name $fine {string map {fine_h\[ d_fine ] {}} $name}]
+for {set k 23} {$k >= 0} {incr k -1} {lappend fine "fine_h$k"}
+set d_fired [lmap name $fired {string map {fired_h d_fired} $name}]
+set d_fine [lmap name $fine {string map {fine_h d_fine} $name}]
 
 prepare [file join $root benches channel.sp] [file join $work channel.sp] [list \
     @SUPPLY@ $supply @HITS@ $points @FIRED@ [join $fired] @FINE@ [join $fine] \

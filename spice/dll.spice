@@ -1,0 +1,82 @@
+.subckt dll clk_l hold_n vctrl vbuf t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl vss
+
+* line
+xd1 clk_l t1 vctrl vcp vddl vss delay_cell
+xd2 t1 t2 vctrl vcp vddl vss delay_cell
+xd3 t2 t3 vctrl vcp vddl vss delay_cell
+xd4 t3 t4 vctrl vcp vddl vss delay_cell
+xd5 t4 t5 vctrl vcp vddl vss delay_cell
+xd6 t5 t6 vctrl vcp vddl vss delay_cell
+xd7 t6 t7 vctrl vcp vddl vss delay_cell
+xd8 t7 t8 vctrl vcp vddl vss delay_cell
+xd9 t8 t9 vctrl vcp vddl vss delay_cell
+xd10 t9 t10 vctrl vcp vddl vss delay_cell
+xd11 t10 t11 vctrl vcp vddl vss delay_cell
+xd12 t11 t12 vctrl vcp vddl vss delay_cell
+xd13 t12 t13 vctrl vcp vddl vss delay_cell
+xd14 t13 t14 vctrl vcp vddl vss delay_cell
+xd15 t14 t15 vctrl vcp vddl vss delay_cell
+xd16 t15 t16 vctrl vcp vddl vss delay_cell
+xd17 t16 t17 vctrl vcp vddl vss delay_cell
+xd18 t17 t18 vctrl vcp vddl vss delay_cell
+xd19 t18 t19 vctrl vcp vddl vss delay_cell
+xd20 t19 t20 vctrl vcp vddl vss delay_cell
+xd21 t20 t21 vctrl vcp vddl vss delay_cell
+xd22 t21 t22 vctrl vcp vddl vss delay_cell
+xd23 t22 t23 vctrl vcp vddl vss delay_cell
+xd24 t23 t24 vctrl vcp vddl vss delay_cell
+xd25 t24 t25 vctrl vcp vddl vss delay_cell
+xd26 t25 t26 vctrl vcp vddl vss delay_cell
+xd27 t26 t27 vctrl vcp vddl vss delay_cell
+xd28 t27 t28 vctrl vcp vddl vss delay_cell
+xd29 t28 t29 vctrl vcp vddl vss delay_cell
+xd30 t29 t30 vctrl vcp vddl vss delay_cell
+xd31 t30 t31 vctrl vcp vddl vss delay_cell
+xd32 t31 t32 vctrl vcp vddl vss delay_cell
+xsb vctrl vcp vddl vss starve_bias
+
+* loop
+xpfd clk_l t32 hold_n up dn vddl vss pfd
+xcp up dn nbias vctrl vbuf hold_n vdd vss cp
+xota vctrl vbuf nbias vdd vss ota5t
+xbias vdd vddl vss nbias pbias bias_gen
+* loop filter, about 2 pF
+xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
+
+* wire estimates, about 0.1 fF per um of met1, dropped once the line is drawn
+cw_vctrl vctrl vss 30f
+cw_vcp vcp vss 30f
+cw_t1 t1 vss 2f
+cw_t2 t2 vss 2f
+cw_t3 t3 vss 2f
+cw_t4 t4 vss 2f
+cw_t5 t5 vss 2f
+cw_t6 t6 vss 2f
+cw_t7 t7 vss 2f
+cw_t8 t8 vss 2f
+cw_t9 t9 vss 2f
+cw_t10 t10 vss 2f
+cw_t11 t11 vss 2f
+cw_t12 t12 vss 2f
+cw_t13 t13 vss 2f
+cw_t14 t14 vss 2f
+cw_t15 t15 vss 2f
+cw_t16 t16 vss 2f
+cw_t17 t17 vss 2f
+cw_t18 t18 vss 2f
+cw_t19 t19 vss 2f
+cw_t20 t20 vss 2f
+cw_t21 t21 vss 2f
+cw_t22 t22 vss 2f
+cw_t23 t23 vss 2f
+cw_t24 t24 vss 2f
+cw_t25 t25 vss 2f
+cw_t26 t26 vss 2f
+cw_t27 t27 vss 2f
+cw_t28 t28 vss 2f
+cw_t29 t29 vss 2f
+cw_t30 t30 vss 2f
+cw_t31 t31 vss 2f
+cw_t32 t32 vss 2f
+
+.ends dll
