@@ -24,9 +24,13 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 	test -s $@
 
 # logic: compiled for the analog benches, read by Yosys for the gate count
-rtl: build/rtl/figdal_bench.vvp build/rtl/figdal_logic.json
+rtl: build/rtl/figdal_bench.vvp build/rtl/figdal_logic.vvp build/rtl/figdal_logic.json
 
 build/rtl/figdal_bench.vvp: $(RTL) benches/figdal_bench.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/figdal_logic.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -1,14 +1,8 @@
 FIGDAL channel, whole circuit with its logic in Icarus
 .include spice/dll.spice
 .include spice/figdal.spice
+.include benches/logic_driver.spice
 
-* drivers between the logic model and the analog pins
-.subckt logic_driver in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends logic_driver
 
 * supply through the package, reference and trim pins
 vsupply vdd_pcb 0 @SUPPLY@
@@ -48,8 +42,44 @@ xdrive_count count_logic count_rst_n vdd 0 logic_driver
 
 .ic v(xdut.vctrl)=@VCTRL@
 
+* the front end has no power-on clear yet, so it starts idle: every flag clear and the
+* wired-or precharged
+.ic v(xdut.xfirst.anyb)=1.1
+.ic v(xdut.xsense1.qb)=1.1
+.ic v(xdut.xsense2.qb)=1.1
+.ic v(xdut.xsense3.qb)=1.1
+.ic v(xdut.xsense4.qb)=1.1
+.ic v(xdut.xsense5.qb)=1.1
+.ic v(xdut.xsense6.qb)=1.1
+.ic v(xdut.xsense7.qb)=1.1
+.ic v(xdut.xsense8.qb)=1.1
+.ic v(xdut.xsense9.qb)=1.1
+.ic v(xdut.xsense10.qb)=1.1
+.ic v(xdut.xsense11.qb)=1.1
+.ic v(xdut.xsense12.qb)=1.1
+.ic v(xdut.xsense13.qb)=1.1
+.ic v(xdut.xsense14.qb)=1.1
+.ic v(xdut.xsense15.qb)=1.1
+.ic v(xdut.xsense16.qb)=1.1
+.ic v(xdut.xsense17.qb)=1.1
+.ic v(xdut.xsense18.qb)=1.1
+.ic v(xdut.xsense19.qb)=1.1
+.ic v(xdut.xsense20.qb)=1.1
+.ic v(xdut.xsense21.qb)=1.1
+.ic v(xdut.xsense22.qb)=1.1
+.ic v(xdut.xsense23.qb)=1.1
+.ic v(xdut.xsense24.qb)=1.1
+.ic v(xdut.xsense25.qb)=1.1
+.ic v(xdut.xsense26.qb)=1.1
+.ic v(xdut.xsense27.qb)=1.1
+.ic v(xdut.xsense28.qb)=1.1
+.ic v(xdut.xsense29.qb)=1.1
+.ic v(xdut.xsense30.qb)=1.1
+.ic v(xdut.xsense31.qb)=1.1
+.ic v(xdut.xsense32.qb)=1.1
+
 * the bridges would cut trtol to 1 for the whole circuit; the analog default is kept
-.option xtrtol=7
+.option xtrtol=7 klu
 
 .control
 set num_threads=1
@@ -65,6 +95,5 @@ let droop_cnv = 1000*(vddl_cnv_v - vddl_cnv_min)
 let droop_dll = 1000*(vddl_dll_v - vddl_dll_min)
 echo "vddl_cnv_droop_mv = $&droop_cnv"
 echo "vddl_dll_droop_mv = $&droop_dll"
-rusage totaltime
 .endc
 .end

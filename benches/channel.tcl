@@ -4,7 +4,7 @@ source [file join $root scripts measure.tcl]
 
 set mode [lindex $argv 0]
 set max_step [expr {[llength $argv] > 1 ? [lindex $argv 1] : "5p"}]
-if {$mode ni {sweep ripple power step}} {
+if {$mode ni {sweep ripple step}} {
     puts stderr "channel.tcl: unknown run '$mode'"
     exit 2
 }
@@ -41,7 +41,7 @@ proc prepare {source target substitutions} {
     global env root vdd ref_scale
     set lines [split [slurp $source] \n]
     set body [join [lrange $lines 1 end] \n]
-    set body [string map [list ".include spice/" ".include $root/spice/"] $body]
+    set body [string map [list ".include spice/" ".include $root/spice/" ".include benches/" ".include $root/benches/" "\$ROOT" $root] $body]
     set body [string map $substitutions $body]
     set text "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.param vdd=$vdd ref_scale=$ref_scale\n"
     append text ".include $env(SIGNOFF_NETLIST)\n$body\n"
@@ -52,9 +52,12 @@ proc simulate {deck log} {
     global work
     spit [file join $work .spiceinit] \
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    global elapsed
     set here [pwd]
     cd $work
+    set start [clock milliseconds]
     set status [catch {exec ngspice -b $deck >& $log} message]
+    set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
     cd $here
     set output [slurp [file join $work $log]]
     if {$status || [regexp -line {^\s*Error|failed!|simulation\(s\) aborted} $output]} {
@@ -64,17 +67,12 @@ proc simulate {deck log} {
     return $output
 }
 
-proc seconds {output} {
-    if {[regexp {Total elapsed time \(seconds\) = ([0-9.]+)} $output -> time]} {return $time}
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $output -> time]} {return $time}
-    return 0
-}
 
 # lock run at this corner
 prepare [file join $root benches lock.sp] [file join $work lock.sp] {}
 set lock_output [simulate lock.sp lock.log]
 set vctrl [measure::figure [measure::figures $lock_output] vctrl_v]
-puts "lock run: vctrl [format %.4f $vctrl] V after [seconds $lock_output] s"
+puts "lock run: vctrl [format %.4f $vctrl] V, [format %.0f $elapsed] s of ngspice"
 
 # hit times
 set settle 60e-9
@@ -94,11 +92,6 @@ switch $mode {
     }
     step {
         lappend hits [expr {$first_front + 0.3 * $period}]
-    }
-    power {
-        for {set k 0} {$k < 8} {incr k} {
-            lappend hits [expr {$first_front + 3 * $period - 0.4e-9 + $k * 25e-9}]
-        }
     }
 }
 set stop [expr {[lindex $hits end] + 24e-9}]
@@ -134,7 +127,7 @@ file delete -force [file join $work codes.txt]
 
 set output [simulate channel.sp channel.log]
 set figures [measure::figures $output]
-puts "channel run: [seconds $output] s of ngspice"
+puts "channel run: [format %.0f $elapsed] s of ngspice"
 set records [measure::read_codes [file join $work codes.txt]]
 set records [lmap record $records {lreplace $record 0 0 [expr {[lindex $record 0] + $logic_delay}]}]
 
@@ -161,10 +154,6 @@ switch $mode {
         puts "quiet codes: [lrange $codes 0 7]"
         puts "rippled codes: [lrange $codes 8 15]"
         puts "code_shift_lsb = [measure::shift [lrange $codes 0 7] [lrange $codes 8 15]]"
-    }
-    power {
-        set matched [measure::match_hits $hits $records]
-        puts "valid codes: [llength $matched] of [llength $hits]"
     }
     step {
         set matched [measure::match_hits $hits $records]

@@ -20,7 +20,8 @@ A run named here is part of ``make test`` unless the row says otherwise.
        at 1.000 ns and one at 4.125 ns gave the same flags. Flags kept setting after the stop.
      - tap_sense flags only the rising wave (rise at even taps, fall at odd taps, chosen by its pol
        pin). The residue edge freezes all flags and figdal_code takes the earliest flag in cyclic order.
-     - sweep, whose hits visit every coarse step including the ones after the falling front.
+     - sweep, whose hits fire odd and even taps along the whole line, after the rising and after the
+       falling front.
    * - 2
      - blocker
      - A falling-edge counter copy read near the rising edge is 256 LSB wrong, and a counter reset
@@ -50,8 +51,8 @@ A run named here is part of ``make test`` unless the row says otherwise.
        hits 25 ns apart lost every second one.
      - done loads the hand-over register itself, ta_core re-arms the front end by a self-timed pulse,
        and only the hand-over request crosses two flops, so valid comes at most 22 ns after the hit.
-     - sweep, which prints conversion_ns. The power run, which requires eight valids for eight hits
-       25 ns apart, runs the logic from its RTL until the gate-level netlist is added.
+     - sweep, which prints conversion_ns. The power run, which is to require eight valids for eight
+       hits 25 ns apart, is not built yet.
    * - 6
      - major
      - Released on a slow supply ramp, the DLL can settle at two periods.
@@ -76,7 +77,7 @@ A run named here is part of ``make test`` unless the row says otherwise.
      - A fixed trim step is 1.25 % at one corner and 0.25 % at another, so no single Rcal gives both
        range and resolution.
      - idac4's unit current comes from a device at vctrl, so it tracks the starve overdrive.
-     - ta_idac block bench. The density run that prints trim step and range per corner is not
+     - benches/ta_idac.sp at tt. The density run that prints trim step and range per corner is not
        built yet.
    * - 10
      - major

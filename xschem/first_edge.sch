@@ -193,13 +193,13 @@ C {devices/lab_pin.sym} 740 1230 0 0 {name=l141 lab=anyb}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l142 lab=freeze}
 C {devices/lab_pin.sym} 740 1170 0 0 {name=l143 lab=vddl}
 C {devices/lab_pin.sym} 740 1200 0 0 {name=l144 lab=vddl}
-T {freeze driver, 32 tap_sense clocks and the wire} 920 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1200 0 0 {name=M37 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {freeze driver, 32 tap_sense clocks and the wire, low-vt for speed at 1.2 V} 920 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1200 0 0 {name=M37 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 1230 0 0 {name=l145 lab=freeze}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l146 lab=anyb}
 C {devices/lab_pin.sym} 980 1170 0 0 {name=l147 lab=vddl}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l148 lab=vddl}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M38 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=M38 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l149 lab=freeze}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l150 lab=anyb}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l151 lab=vss}
@@ -245,34 +245,34 @@ C {devices/lab_pin.sym} 1220 1470 0 0 {name=l181 lab=hd}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l182 lab=h3}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l184 lab=vss}
-T {residue gate, high from the delayed hit to the first flag} 1400 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1500 0 0 {name=M47 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {residue gate, high from the delayed hit to the first flag, low-vt so short pulses keep full swing} 1400 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1500 0 0 {name=M47 W=2.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1530 0 0 {name=l185 lab=resb}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l186 lab=hd}
 C {devices/lab_pin.sym} 1460 1470 0 0 {name=l187 lab=vddl}
 C {devices/lab_pin.sym} 1460 1500 0 0 {name=l188 lab=vddl}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1500 0 0 {name=M48 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1500 0 0 {name=M48 W=2.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1530 0 0 {name=l189 lab=resb}
 C {devices/lab_pin.sym} 1660 1500 0 0 {name=l190 lab=anyb}
 C {devices/lab_pin.sym} 1700 1470 0 0 {name=l191 lab=vddl}
 C {devices/lab_pin.sym} 1700 1500 0 0 {name=l192 lab=vddl}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M49 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M49 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l193 lab=resb}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l194 lab=hd}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l195 lab=r1}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=M50 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 1800 0 0 {name=M50 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 1770 0 0 {name=l197 lab=r1}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l198 lab=anyb}
 C {devices/lab_pin.sym} 260 1830 0 0 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 260 1800 0 0 {name=l200 lab=vss}
-T {residue driver} 440 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1800 0 0 {name=M51 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {residue driver for the ta_core input} 440 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1800 0 0 {name=M51 W=6.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 1830 0 0 {name=l201 lab=res}
 C {devices/lab_pin.sym} 460 1800 0 0 {name=l202 lab=resb}
 C {devices/lab_pin.sym} 500 1770 0 0 {name=l203 lab=vddl}
 C {devices/lab_pin.sym} 500 1800 0 0 {name=l204 lab=vddl}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=M52 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1800 0 0 {name=M52 W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 1770 0 0 {name=l205 lab=res}
 C {devices/lab_pin.sym} 700 1800 0 0 {name=l206 lab=resb}
 C {devices/lab_pin.sym} 740 1830 0 0 {name=l207 lab=vss}

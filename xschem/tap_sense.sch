@@ -136,19 +136,30 @@ C {devices/lab_pin.sym} 980 870 0 0 {name=l89 lab=fired}
 C {devices/lab_pin.sym} 940 900 0 0 {name=l90 lab=qb}
 C {devices/lab_pin.sym} 980 930 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l92 lab=vss}
-T {rearm clears the stored flag} 1160 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l93 lab=rearmb}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l94 lab=rearm}
+T {weak keeper, holds qb through a conversion and speeds a late decision} 1160 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M24 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l93 lab=qb}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l94 lab=fired}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l95 lab=vddl}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l96 lab=vddl}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=rearmb}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=rearm}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=qb}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=fired}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1200 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1230 0 0 {name=l101 lab=qb}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l102 lab=rearmb}
+T {rearm clears the stored flag} 200 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1200 0 0 {name=M26 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1230 0 0 {name=l101 lab=rearmb}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l102 lab=rearm}
 C {devices/lab_pin.sym} 260 1170 0 0 {name=l103 lab=vddl}
 C {devices/lab_pin.sym} 260 1200 0 0 {name=l104 lab=vddl}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l105 lab=rearmb}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l106 lab=rearm}
+C {devices/lab_pin.sym} 500 1230 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1200 0 0 {name=M28 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1230 0 0 {name=l109 lab=qb}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l110 lab=rearmb}
+C {devices/lab_pin.sym} 740 1170 0 0 {name=l111 lab=vddl}
+C {devices/lab_pin.sym} 740 1200 0 0 {name=l112 lab=vddl}

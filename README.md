@@ -26,7 +26,20 @@ replica line for the 24.4 ps fine step. The code is
 
 ## Results
 
-@RESULTS@
+The figures below come from the schematic (transistors with junction areas and estimated wire
+loads), each from the run named beside it. No figure comes from the real-number model or from an
+extracted layout yet, because neither exists. signoff/pending lists every row not met.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| lock_time | at most 2 us | 0.83 us, 0.66 us | tt, fast | `signoff sim signoff/figdal.toml lock --corner tt` (and `fast`) |
+| lock_time | at most 2 us | unlocked at 1.2 us | slow | the same at slow |
+| line_delay_error | +-0.5 % | +0.27 %, -0.22 %, -3.04 % | tt, fast, slow | the same lock runs |
+| line_mismatch | at most 3 LSB | 3.24 to 3.59 LSB over 10 seeds | tt | `signoff sim signoff/figdal.toml line_mc --corner tt` |
+| ota_phase_margin | at least 60 deg | 90.7, 92.1, 90.2, 91.1 deg | tt, slow, fast, slow_cold | `signoff sim signoff/figdal.toml ota --corner C` |
+| ta_gain | 7.76 to 8.24 | 10.1, 9.0, no conversion | tt, fast, slow and slow_cold | `signoff sim signoff/figdal.toml ta --corner C` |
+| sweep_error_typ, sweep_error, conversion_time, ripple_code_shift | see signoff/figdal.limits.toml | @CI_SWEEP@ | all | `make test` (@CI_RUN@) |
+| power, model_agreement, density, logic rows | | no bench yet | | |
 
 ## Use
 
