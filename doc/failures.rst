@@ -57,3 +57,64 @@ Bracketed nets in a bridge vector
 
 XSPICE reads square brackets inside a bridge's node vector as a nested vector, so the channel
 deck would not load. Nets that reach the bridges are named without brackets (fired_h32, fine_h0).
+
+Residue pulse too short to reach the time amplifier
+---------------------------------------------------
+
+In the first whole-channel run the residue gate and its driver were standard-Vt devices of
+0.84 and 1.68 um. At 1.2 V the 250 ps window between the delayed hit and the first flag gave a
+runt of 0.42 V at the ta_core input, and no conversion started. The residue NAND and driver are
+now low-Vt devices (2/0.35 and 6/0.35 um PMOS), and the same run gives a full 270 ps pulse.
+
+Flag leaking high during a conversion
+-------------------------------------
+
+The flip-flop output of tap_sense holds its flag dynamically while freeze stops its clock. In the
+first channel run an unflagged tap drifted high about 13 ns after the hit, before rearm. A weak
+keeper pair (0.42/0.5 um) on the stored node now holds it and also speeds a late decision.
+
+Front end frozen after the operating point
+------------------------------------------
+
+The operating point left some tap_sense flags set, so freeze was high from the start and the
+front end never armed; nothing re-arms it before a first conversion. There is no clear at chip
+reset yet (listed in signoff/pending). The channel benches start every flag clear and the wired
+OR precharged with .ic, as they start vctrl at its locked value.
+
+done before the fine code
+-------------------------
+
+done rose one inverter after the sampling strobe, and the fine thermometer settled 280 ps later,
+so the hand-over register took a fine code of zero. done now follows the strobe through four more
+inverters.
+
+Time amplifier stuck in its run state
+-------------------------------------
+
+The run/idle state of ta_core was a bistable latch, and the operating point landed in the run
+state. It is now a dynamic node pulled low by res and up by rearm, with a long-channel leaker that
+holds it idle at DC, so the cell starts idle from a plain operating point.
+
+Slow line at slow_cold and a DLL offset
+---------------------------------------
+
+With standard-Vt switches the line could not be shorter than 5.0 ns at slow_cold, so the delay
+cell's switches are low-Vt. With equal input buffers on ref and fb, the slow t32 edge left the loop
+settled at -1.1 %. The fb buffer's first stage now switches low to match the sharp clk_l edge, and
+the loop settles at +0.27 % at tt. The pump runs at about 14 uA, because at 10 uA the loop gain
+was about 0.1 per cycle and did not lock within 1.2 us. Both settings are tuned at tt, and slow and
+slow_cold still do not lock.
+
+Regulator rejection
+-------------------
+
+A single native follower on vddl_dll rejected only 28 dB of supply ripple at 10 MHz, against
+29 dB in the budget. A third native device now cascodes that follower, with its gate filtered near
+1 MHz, and the rejection is 41.6 dB (dll_reg bench at tt).
+
+Lock time reported for a loop that had not locked
+-------------------------------------------------
+
+At slow_cold the lock deck printed the end of its last cycle outside 0.5 % as the lock time,
+although the run ended unlocked. The deck now prints no lock time when its last cycle is outside
+the band, so the row cannot pass on an unlocked run.

@@ -25,44 +25,48 @@ each and the sign-off run exceeds its 200 core-minutes.
      - Step limit
      - One core, tt
    * - lock
-     - @LOCK_DEV@
+     - about 300 transistors, with three level_up and the logic in Icarus
      - 1.2 us
      - 20 ps
-     - @LOCK_S@
+     - 443 s without the logic, about 480 s with it
    * - ota
      - 8 transistors, ac
      - ac sweep
      - none
-     - @OTA_S@
+     - 2 s
    * - line_mc, each sample
-     - @LINE_DEV@
+     - about 200 transistors
      - ten 8 ns runs of a bisection, one 9 ns run at 5 ps
      - 10 ps and 5 ps
-     - @LINE_S@
+     - about 45 s
    * - ta
-     - @TA_DEV@
+     - 449 transistors in ta_core, 25 level_up loads
      - 30 ns
      - 5 ps
-     - @TA_S@
+     - 137 s
    * - sweep, after its lock run
-     - @CHAN_DEV@
-     - @SWEEP_T@
-     - 10 ps
-     - @SWEEP_S@
+     - about 2,240 transistors, the logic in Icarus
+     - 60 ns to settle, 16 hits 31.65 ns apart, 562 ns in all
+     - 5 ps
+     - not finished: about 12 s of ngspice per simulated ns under an eight-run load, so about
+       110 minutes, over the bench limit
    * - ripple, after its lock run
-     - @CHAN_DEV@
-     - @RIPPLE_T@
-     - 10 ps
-     - @RIPPLE_S@
+     - about 2,240 transistors, the logic in Icarus
+     - 60 ns to settle, 16 hits 37.5 ns apart, 646 ns in all
+     - 5 ps
+     - not finished, as the sweep
 
-The whole ``make test`` took @CI_WALL@ of wall time on the 8-core machine of that run
-(@CI_RUN@). On a 2-core machine it would take about four times as long and exceed CI's
-120 minutes; signoff/pending lists that.
+The whole ``make test`` took 4,163 s of wall time on an 8-core machine (commit 883a119), most of
+it the eight sweep and ripple runs, which all reached the 60-minute limit of their bench. The
+limit of those two benches is now 18 minutes, so that a 2-core machine stays inside CI's 120
+minutes; that setting has not been through a whole ``make test`` yet.
 
 Step limit
 ----------
 
 The lock run limits steps to 20 ps. A shortened lock run of 300 ns from vctrl = 1.0 V gave a delay
 error of +0.262 % at 20 ps and +0.307 % at 5 ps, a difference of 0.045 % (2.8 ps on the line).
-The channel runs limit steps to 10 ps under error control. ``make step-check`` compares one hit at
-1 ps with the same hit at 5 ps, on the netlists of the last typical sweep; @STEP_RESULT@
+The channel runs limit steps to 5 ps under error control. ``make step-check`` compares one hit at
+1 ps with the same hit at 5 ps, on the netlists of the last typical sweep. It was started once
+and stopped unfinished to free the machine for the CI run, so no result is recorded, and
+signoff/pending lists it. The debugging runs of single hits used a 10 ps limit.

@@ -31,9 +31,3 @@ C {devices/lab_pin.sym} 220 -90 0 0 {name=l13 lab=hit_l}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l15 lab=hitb}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 420 -230 0 0 {name=l17 lab=vddl}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l18 lab=vddl}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l19 lab=hitb}
-C {devices/lab_pin.sym} 420 -60 0 0 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 380 -60 0 0 {name=l23 lab=hitb}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l24 lab=vss}

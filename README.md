@@ -33,12 +33,13 @@ extracted layout yet, because neither exists. signoff/pending lists every row no
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | lock_time | at most 2 us | 0.83 us, 0.66 us | tt, fast | `signoff sim signoff/figdal.toml lock --corner tt` (and `fast`) |
-| lock_time | at most 2 us | unlocked at 1.2 us | slow | the same at slow |
-| line_delay_error | +-0.5 % | +0.27 %, -0.22 %, -3.04 % | tt, fast, slow | the same lock runs |
+| lock_time | at most 2 us | unlocked at 1.2 us | slow, slow_cold | the same at slow and slow_cold |
+| line_delay_error | +-0.5 % | +0.27 %, -0.22 %, -3.04 %, -4.19 % | tt, fast, slow, slow_cold | the same lock runs, and `make test` on commit 883a119 |
 | line_mismatch | at most 3 LSB | 3.24 to 3.59 LSB over 10 seeds | tt | `signoff sim signoff/figdal.toml line_mc --corner tt` |
 | ota_phase_margin | at least 60 deg | 90.7, 92.1, 90.2, 91.1 deg | tt, slow, fast, slow_cold | `signoff sim signoff/figdal.toml ota --corner C` |
 | ta_gain | 7.76 to 8.24 | 10.1, 9.0, no conversion | tt, fast, slow and slow_cold | `signoff sim signoff/figdal.toml ta --corner C` |
-| sweep_error_typ, sweep_error, conversion_time, ripple_code_shift | see signoff/figdal.limits.toml | @CI_SWEEP@ | all | `make test` (@CI_RUN@) |
+| sweep_error_typ, sweep_error, conversion_time, ripple_code_shift | see signoff/figdal.limits.toml | no figure: every sweep and ripple run timed out | all | `make test` on commit 883a119 (60-minute limit) |
+| conversion_time | at most 25 ns | 23.1 ns, one hit (code 325) | tt | single-hit run of benches/channel.tcl at a 10 ps step, vctrl 0.92 V |
 | power, model_agreement, density, logic rows | | no bench yet | | |
 
 ## Use
@@ -49,7 +50,8 @@ extracted layout yet, because neither exists. signoff/pending lists every row no
 | `make test` | the CI check: netlists, logic, the tests of the measurement code, `signoff run` on every configuration, and the pending list |
 
 `make corners`, `make ripple` and `make step-check` run the longer records described in
-doc/simulation.rst.
+doc/simulation.rst. The whole-channel runs do not yet finish within their time limit, so `make typ`
+ends with a time-out today.
 
 The sign-off tool `signoff` is required; it judges every row of the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
