@@ -3,14 +3,14 @@ CONFIG := signoff/figdal.toml
 CORNERS := tt slow fast slow_cold
 
 CELLS := reg12 bias_gen delay_cell starve_bias clk_buf hit_buf pfd cp ota5t idac4 \
-         tap_sense first_edge gray_counter ta_core level_up
+         tap_sample edge_select gray_counter ta_core ta_ctrl level_up
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 RTL := rtl/figdal_ctrl.sv rtl/figdal_code.sv rtl/figdal_logic.sv
 
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl typ corners ripple step-check test unit signoff pending
+.PHONY: all netlists rtl typ corners ripple power step-check test unit signoff pending
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -48,15 +48,19 @@ corners: all
 ripple: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ripple --corner $$corner || exit 1; done
 
-# one hit at 1 ps steps against the same hit at 5 ps, on the files of the last typical sweep
+power: all
+	signoff sim $(CONFIG) power --corner tt
+
+# the typical sweep at 5 ps and one hit at 20 ps and 2 ps, on the files of the last typical sweep
+SWEEP_DIR := build/signoff/figdal.sim.sweep/spec/sweep/tt
 step-check: all
-	test -s build/signoff/figdal.sim.sweep/spec/sweep/tt/header.spice || signoff sim $(CONFIG) sweep --corner tt
-	for step in 5p 1p; do \
-	  mkdir -p build/step/$$step && \
-	  SIGNOFF_DIR=$(CURDIR)/build/step/$$step SIGNOFF_VDD=1.8 SIGNOFF_REF_SCALE=1.0 \
-	  SIGNOFF_HEADER=$(CURDIR)/build/signoff/figdal.sim.sweep/spec/sweep/tt/header.spice \
-	  SIGNOFF_NETLIST=$(CURDIR)/build/signoff/figdal.sim.sweep/spec/sweep/tt/cells.spice \
-	  tclsh benches/channel.tcl step $$step || exit 1; done
+	test -s $(SWEEP_DIR)/header.spice || signoff sim $(CONFIG) sweep --corner tt
+	for run in "sweep 5p" "step 20p" "step 2p gear"; do \
+	  folder=build/step/$${run// /_} && rm -rf $$folder && mkdir -p $$folder && \
+	  SIGNOFF_DIR=$(CURDIR)/$$folder SIGNOFF_VDD=1.8 SIGNOFF_REF_SCALE=1.0 \
+	  SIGNOFF_HEADER=$(CURDIR)/$(SWEEP_DIR)/header.spice \
+	  SIGNOFF_NETLIST=$(CURDIR)/$(SWEEP_DIR)/cells.spice \
+	  tclsh benches/channel.tcl $$run || exit 1; done
 
 unit:
 	tclsh tests/measure.test

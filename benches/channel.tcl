@@ -1,10 +1,12 @@
-# whole-channel runs: the lock deck first, then the channel from its final vctrl
+# whole-channel runs: the lock deck first, then the channel from its final vctrl, with the
+# hits split over parallel runs of one ngspice thread each
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 
 set mode [lindex $argv 0]
-set max_step [expr {[llength $argv] > 1 ? [lindex $argv 1] : "5p"}]
-if {$mode ni {sweep ripple step}} {
+set max_step [expr {[llength $argv] > 1 ? [lindex $argv 1] : "20p"}]
+set options [expr {[lindex $argv 2] eq "gear" ? "method=gear reltol=1e-4" : ""}]
+if {$mode ni {sweep ripple step power}} {
     puts stderr "channel.tcl: unknown run '$mode'"
     exit 2
 }
@@ -19,6 +21,7 @@ set vdd $env(SIGNOFF_VDD)
 set ref_scale [expr {[info exists env(SIGNOFF_REF_SCALE)] ? $env(SIGNOFF_REF_SCALE) : 1.0}]
 
 set period 6.25e-9
+set count_period [expr {4 * $period}]
 set front 1.0e-9
 set logic_delay 300e-12
 set lsb $measure::lsb
@@ -48,98 +51,182 @@ proc prepare {source target substitutions} {
     spit $target $text
 }
 
-proc simulate {deck log} {
-    global work
-    spit [file join $work .spiceinit] \
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-    global elapsed
-    set here [pwd]
-    cd $work
+# runs every deck in its own folder at once and waits for all of them
+proc simulate {folders deck log} {
     set start [clock milliseconds]
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $here
-    set output [slurp [file join $work $log]]
-    if {$status || [regexp -line {^\s*Error|failed!|simulation\(s\) aborted} $output]} {
-        puts stderr "channel.tcl: ngspice failed on $deck, see [file join $work $log]"
-        exit 1
+    set pids {}
+    foreach folder $folders {
+        spit [file join $folder .spiceinit] \
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+        file delete -force [file join $folder status]
+        lappend pids [exec sh -c "cd '$folder' && ngspice -b $deck >$log 2>&1; echo \$? >status" &]
     }
-    return $output
+    foreach folder $folders {
+        while {![file exists [file join $folder status]] || [string trim [slurp [file join $folder status]]] eq ""} {
+            after 1000
+        }
+    }
+    set outputs {}
+    foreach folder $folders {
+        set output [slurp [file join $folder $log]]
+        set status [string trim [slurp [file join $folder status]]]
+        if {$status ne "0" || [regexp -line {^\s*Error|failed!|simulation\(s\) aborted|doAnalyses} $output]} {
+            puts stderr "channel.tcl: ngspice failed in $folder, see [file join $folder $log]"
+            exit 1
+        }
+        lappend outputs $output
+    }
+    puts "[llength $folders] run(s) of $deck: [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] s of wall time"
+    return $outputs
 }
 
 
 # lock run at this corner
-prepare [file join $root benches lock.sp] [file join $work lock.sp] {}
-set lock_output [simulate lock.sp lock.log]
+set lock_folder [file join $work lock]
+file mkdir $lock_folder
+prepare [file join $root benches lock.sp] [file join $lock_folder lock.sp] {}
+set lock_output [lindex [simulate [list $lock_folder] lock.sp lock.log] 0]
 set vctrl [measure::figure [measure::figures $lock_output] vctrl_v]
-puts "lock run: vctrl [format %.4f $vctrl] V, [format %.0f $elapsed] s of ngspice"
+puts "lock run: vctrl [format %.4f $vctrl] V"
 
-# hit times
-set settle 60e-9
+# hit plans: each run is a list of hit times, shifted by whole counter periods (1024 LSB) so
+# that every run starts near the same clock front and every ideal code is unchanged
+set settle 30e-9
+set power_phase 0.3
 set first_front [expr {$front + ceil(($settle - $front) / $period) * $period}]
-set hits {}
+set runs {}
+set ripple_starts {}
 switch $mode {
     sweep {
         set spacing [expr {5 * $period + 16.5 * $lsb}]
-        for {set k 0} {$k < 16} {incr k} {
-            lappend hits [expr {$first_front - 5e-12 + $k * $spacing}]
+        for {set run 0} {$run < 4} {incr run} {
+            set first [expr {$first_front - 5e-12 + 4 * $run * $spacing}]
+            set shift [expr {floor(($first - $first_front) / $count_period) * $count_period}]
+            set hits {}
+            for {set k 0} {$k < 4} {incr k} {
+                lappend hits [expr {$first - $shift + $k * $spacing}]
+            }
+            lappend runs $hits
         }
     }
     ripple {
-        for {set k 0} {$k < 16} {incr k} {
-            lappend hits [expr {$first_front - 3e-12 + $k * 6 * $period}]
+        # two quiet hits, then three under the ripple, which starts at a different phase in each run
+        for {set run 0} {$run < 4} {incr run} {
+            set hits {}
+            for {set k 0} {$k < 5} {incr k} {
+                lappend hits [expr {$first_front - 3e-12 + $k * 6 * $period}]
+            }
+            lappend runs $hits
+            lappend ripple_starts [expr {[lindex $hits 2] - 10e-9 - $run * 5e-9}]
         }
     }
     step {
-        lappend hits [expr {$first_front + 0.3 * $period}]
+        lappend runs [list [expr {$first_front + 0.3 * $period}]]
+    }
+    power {
+        # eight hits exactly 25 ns apart, at the clock phase that puts done just after a rising
+        # edge, so that the hand-over takes its longest
+        set hits {}
+        for {set k 0} {$k < 8} {incr k} {
+            lappend hits [expr {$first_front + $power_phase * $period + $k * $count_period}]
+        }
+        lappend runs $hits
     }
 }
-set stop [expr {[lindex $hits end] + 24e-9}]
-set quiet [expr {[lindex $hits 0] - 2e-9}]
 
-set points {0 0}
-foreach hit $hits {
-    lappend points [format %.6e [expr {$hit - 25e-12}]] 0 [format %.6e [expr {$hit + 25e-12}]] $vdd \
-        [format %.6e [expr {$hit + 3e-9}]] $vdd [format %.6e [expr {$hit + 3.05e-9}]] 0
-}
-
-set supply $vdd
-if {$mode eq "ripple"} {
-    set start [expr {[lindex $hits 8] - 30e-9}]
-    set supply "sin($vdd 25m 10meg [format %.6e $start] 0 0)"
-}
-
-set fired {}
-for {set k 32} {$k >= 1} {incr k -1} {lappend fired "fired_h$k"}
+set flags {}
+for {set k 32} {$k >= 1} {incr k -1} {lappend flags "flag_h$k"}
 set fine {}
 for {set k 23} {$k >= 0} {incr k -1} {lappend fine "fine_h$k"}
-set d_fired [lmap name $fired {string map {fired_h d_fired} $name}]
+set d_flags [lmap name $flags {string map {flag_h d_flag} $name}]
 set d_fine [lmap name $fine {string map {fine_h d_fine} $name}]
 
-prepare [file join $root benches channel.sp] [file join $work channel.sp] [list \
-    @SUPPLY@ $supply @HITS@ $points @FIRED@ [join $fired] @FINE@ [join $fine] \
-    @D_FIRED@ [join $d_fired] @D_FINE@ [join $d_fine] @LOGIC_DELAY@ $logic_delay \
-    @VCTRL@ $vctrl @TSTOP@ [format %.6e $stop] @MAXSTEP@ $max_step @QUIET@ [format %.6e $quiet]]
-
-exec iverilog -g2012 -o [file join $work figdal_bench.vvp] \
-    {*}[lmap name {rtl/figdal_ctrl.sv rtl/figdal_code.sv rtl/figdal_logic.sv benches/figdal_bench.sv} {file join $root $name}]
-file delete -force [file join $work codes.txt]
-
-set output [simulate channel.sp channel.log]
-set figures [measure::figures $output]
-puts "channel run: [format %.0f $elapsed] s of ngspice"
-set records [measure::read_codes [file join $work codes.txt]]
-set records [lmap record $records {lreplace $record 0 0 [expr {[lindex $record 0] + $logic_delay}]}]
-
-foreach name {vddl_cnv_v vddl_dll_v vddl_cnv_droop_mv vddl_dll_droop_mv} {
-    puts "$name = [format %.4g [measure::figure $figures $name]]"
+set rtl [lmap name {rtl/figdal_ctrl.sv rtl/figdal_code.sv rtl/figdal_logic.sv} {file join $root $name}]
+if {$mode eq "power"} {
+    # the logic as kit cells, from the Yosys netlist, starting in its released state
+    set kit_cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set liberty [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    exec yosys -q -p "read_slang [join $rtl] --top figdal_logic; synth -top figdal_logic;\
+        dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; write_json [file join $work logic.json]"
+    exec tclsh [file join $root scripts gates.tcl] [file join $work logic.json] $kit_cells figdal_logic \
+        [file join $work logic_gates.spice] [file join $root benches released_state.tcl] xlogic \
+        [file join $work logic_state.ic]
+} else {
+    exec iverilog -g2012 -o [file join $work figdal_bench.vvp] {*}$rtl [file join $root benches figdal_bench.sv]
 }
+
+set folders {}
+foreach hits $runs index [lsearch -all $runs *] {
+    set folder [file join $work run$index]
+    file mkdir $folder
+    lappend folders $folder
+    set stop [expr {[lindex $hits end] + 24e-9}]
+    set quiet [expr {[lindex $hits 0] - 2e-9}]
+    set points {0 0}
+    foreach hit $hits {
+        lappend points [format %.6e [expr {$hit - 25e-12}]] 0 [format %.6e [expr {$hit + 25e-12}]] $vdd \
+            [format %.6e [expr {$hit + 3e-9}]] $vdd [format %.6e [expr {$hit + 3.05e-9}]] 0
+    }
+    set supply $vdd
+    if {$mode eq "ripple"} {
+        set supply "sin($vdd 25m 10meg [format %.6e [lindex $ripple_starts $index]] 0 0)"
+    }
+    if {$mode eq "power"} {
+        set from [expr {[lindex $hits 0] - 1e-9}]
+        set to [expr {$from + 8 * $count_period}]
+        prepare [file join $root benches power.sp] [file join $folder channel.sp] [list \
+            @HITS@ $points @FLAGS@ [join $flags] @FINE@ [join $fine] @VCTRL@ $vctrl \
+            @GATES@ [file join $work logic_gates.spice] @KIT_CELLS@ $kit_cells \
+            @STATE@ [file join $work logic_state.ic] @VDD@ $vdd \
+            @TSTOP@ [format %.6e [expr {$to + 1e-9}]] @FROM@ [format %.6e $from] @TO@ [format %.6e $to] \
+            @MAXSTEP@ $max_step @OPTIONS@ $options]
+        continue
+    }
+    prepare [file join $root benches channel.sp] [file join $folder channel.sp] [list \
+        @SUPPLY@ $supply @HITS@ $points @FLAGS@ [join $flags] @FINE@ [join $fine] \
+        @D_FLAGS@ [join $d_flags] @D_FINE@ [join $d_fine] @LOGIC_DELAY@ $logic_delay \
+        @VVP@ [file join $work figdal_bench.vvp] @VCTRL@ $vctrl @TSTOP@ [format %.6e $stop] \
+        @MAXSTEP@ $max_step @QUIET@ [format %.6e $quiet] @OPTIONS@ $options]
+    file delete -force [file join $folder codes.txt]
+}
+
+set outputs [simulate $folders channel.sp channel.log]
+
+# power: the figure stands only if every hit gave a valid code that flagged one tap
+if {$mode eq "power"} {
+    set figures [measure::figures [lindex $outputs 0]]
+    foreach name {total_mw logic_mw core_mw vddl_cnv_droop_mv valid_count missed_count} {
+        puts "$name = [format %.4g [measure::figure $figures $name]]"
+    }
+    set valids [measure::figure $figures valid_count]
+    set misses [measure::figure $figures missed_count]
+    if {$valids != 8 || $misses != 0} {
+        puts stderr "channel.tcl: $valids valid codes and $misses missed conversions for 8 hits, so no power figure"
+        exit 1
+    }
+    puts "power_mw = [format %.4f [measure::figure $figures total_mw]]"
+    exit 0
+}
+
+# rails and records of every run
+set worst [dict create vddl_cnv_droop_mv 0.0 vddl_dll_droop_mv 0.0 vctrl_drift_mv 0.0]
+set records {}
+foreach folder $folders output $outputs {
+    set figures [measure::figures $output]
+    dict for {name value} $worst {
+        set value [measure::figure $figures $name]
+        if {abs($value) > abs([dict get $worst $name])} {dict set worst $name $value}
+    }
+    set run_records [measure::read_codes [file join $folder codes.txt]]
+    lappend records [lmap record $run_records {lreplace $record 0 0 [expr {[lindex $record 0] + $logic_delay}]}]
+}
+dict for {name value} $worst {puts "$name = [format %.4g $value]"}
 
 switch $mode {
     sweep {
-        set result [measure::sweep $hits $records]
+        set result [measure::sweep_runs [lmap hits $runs run_records $records {list $hits $run_records}]]
         set index 0
-        foreach hit $hits code [dict get $result codes] error [dict get $result errors] latency [dict get $result latency] {
+        foreach hit [concat {*}$runs] code [dict get $result codes] error [dict get $result errors] latency [dict get $result latency] {
             incr index
             puts [format "hit %2d at %8.3f ns: code %4d, ideal %7.2f, error %+5.2f LSB, valid after %5.2f ns" \
                 $index [expr {$hit * 1e9}] $code \
@@ -149,14 +236,19 @@ switch $mode {
         puts "conversion_ns = [format %.3f [dict get $result conversion_ns]]"
     }
     ripple {
-        set matched [measure::match_hits $hits $records]
-        set codes [lmap record $matched {lindex $record 1}]
-        puts "quiet codes: [lrange $codes 0 7]"
-        puts "rippled codes: [lrange $codes 8 15]"
-        puts "code_shift_lsb = [measure::shift [lrange $codes 0 7] [lrange $codes 8 15]]"
+        set quiet {}
+        set rippled {}
+        foreach hits $runs run_records $records {
+            set codes [lmap record [measure::match_hits $hits $run_records] {lindex $record 1}]
+            lassign $codes first second
+            lappend quiet $first $second $first
+            lappend rippled {*}[lrange $codes 2 4]
+            puts "quiet codes [lrange $codes 0 1], rippled codes [lrange $codes 2 4]"
+        }
+        puts "code_shift_lsb = [measure::shift $quiet $rippled]"
     }
     step {
-        set matched [measure::match_hits $hits $records]
-        puts "step $max_step: code [lindex $matched 0 1], valid after [format %.3f [expr {([lindex $matched 0 0] - [lindex $hits 0]) * 1e9}]] ns"
+        set matched [measure::match_hits [lindex $runs 0] [lindex $records 0]]
+        puts "step $max_step: code [lindex $matched 0 1], valid after [format %.3f [expr {([lindex $matched 0 0] - [lindex $runs 0 0]) * 1e9}]] ns"
     }
 }

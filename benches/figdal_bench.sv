@@ -4,16 +4,18 @@
 module figdal_bench (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        tap8,
-    input  logic        tap16,
-    input  logic        tap24,
+    input  logic        tapb8,
+    input  logic        tapb16,
+    input  logic        tapb24,
     input  logic        done,
-    input  logic [32:1] fired,
+    input  logic        busy,
+    input  logic [32:1] flag,
     input  logic [23:0] fine,
     input  logic [1:0]  count_rise,
     input  logic [1:0]  count_fall,
     output logic        hold_n,
     output logic        count_rst_n,
+    output logic        clear,
     output logic        valid,
     output logic        missed,
     output logic [9:0]  code
@@ -21,16 +23,20 @@ module figdal_bench (
 
     figdal_logic core (.*);
 
-    // the analog benches start from a locked DLL (.ic on vctrl), so the logic starts
-    // released and locked as well
+    // the analog benches start from a locked DLL (vctrl from the lock run), so the logic starts
+    // released and locked, with its watchdog clearing the front end as after a lost conversion.
+    // The counter leaves reset on the third clock edge, so every run counts from the same front.
     initial begin
         core.control.rst_sync     = 2'b11;
-        core.control.count_delay  = 2'd3;
+        core.control.count_delay  = 2'd0;
         core.control.hold_count   = '0;
         core.control.guard_count  = '0;
         core.control.hold_n       = 1'b1;
         core.control.tap_meta     = 3'b100;
         core.control.tap_sync     = 3'b100;
+        core.control.busy_sync    = 2'b00;
+        core.control.busy_count   = '0;
+        core.control.clear_count  = 2'd2;
         core.control.request      = 1'b0;
         core.control.answer       = 1'b0;
         core.control.request_sync = 2'b00;

@@ -2,12 +2,12 @@
 
 module figdal_code #(
     parameter int FINE_BITS = 24,
-    parameter int FINE_OFFSET = 5
+    parameter int FINE_OFFSET = 8
 ) (
     input  logic                 done,
     input  logic                 capture,
     input  logic                 rst_n,
-    input  logic [32:1]          fired,
+    input  logic [32:1]          flag,
     input  logic [FINE_BITS-1:0] fine,
     input  logic [1:0]           count_rise,
     input  logic [1:0]           count_fall,
@@ -16,33 +16,35 @@ module figdal_code #(
 );
 
     // hand-over register, loaded by done itself
-    logic [32:1]          fired_held;
+    logic [32:1]          flag_held;
     logic [FINE_BITS-1:0] fine_held;
     logic [1:0]           rise_held, fall_held;
     always_ff @(posedge done or negedge rst_n)
         if (!rst_n) begin
-            fired_held <= '0;
-            fine_held  <= '0;
-            rise_held  <= '0;
-            fall_held  <= '0;
+            flag_held <= '0;
+            fine_held <= '0;
+            rise_held <= '0;
+            fall_held <= '0;
         end else if (capture) begin
-            fired_held <= fired;
-            fine_held  <= fine;
-            rise_held  <= count_rise;
-            fall_held  <= count_fall;
+            flag_held <= flag;
+            fine_held <= fine;
+            rise_held <= count_rise;
+            fall_held <= count_fall;
         end
 
-    // earliest flag in cyclic order: set, with its predecessor clear
-    logic [5:0] first;
+    // front index from the one stop flag that passed its edge
+    logic [5:0] front;
+    logic [5:0] flags_set;
     always_comb begin
-        first = 6'd0;
-        for (int k = 32; k >= 1; k--) begin
-            int previous;
-            previous = (k == 1) ? 32 : k - 1;
-            if (fired_held[k] && !fired_held[previous]) first = 6'(k);
-        end
+        front = 6'd0;
+        flags_set = '0;
+        for (int k = 1; k <= 32; k++)
+            if (flag_held[k]) begin
+                front = 6'(k);
+                flags_set += 6'd1;
+            end
     end
-    assign missed = (first == 6'd0);
+    assign missed = (flags_set != 6'd1);
 
     // fine count, tolerant of a bubble
     logic [5:0] fine_count;
@@ -57,12 +59,12 @@ module figdal_code #(
     // counter copy away from its own edge, referred to the edge that ends the fired wave
     logic [1:0] count;
     always_comb begin
-        if (first <= 6'd8)       count = fall_binary + 2'd2;
-        else if (first <= 6'd24) count = rise_binary + 2'd1;
+        if (front <= 6'd8)       count = fall_binary + 2'd2;
+        else if (front <= 6'd24) count = rise_binary + 2'd1;
         else                     count = fall_binary + 2'd1;
     end
 
-    wire [9:0] coarse = 10'(32 - first);
+    wire [9:0] coarse = 10'(32 - front);
     wire [9:0] fine_code = 10'(fine_count) - 10'(FINE_OFFSET);
     assign code = {count, 8'd0} - {coarse[6:0], 3'd0} - fine_code;
 

@@ -2,16 +2,20 @@
 
 module figdal_ctrl #(
     parameter int HOLD_CYCLES = 32,
-    parameter int GUARD_CYCLES = 4
+    parameter int GUARD_CYCLES = 4,
+    parameter int BUSY_CYCLES = 8,
+    parameter int CLEAR_CYCLES = 2
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic tap8,
-    input  logic tap16,
-    input  logic tap24,
+    input  logic tapb8,
+    input  logic tapb16,
+    input  logic tapb24,
     input  logic done,
+    input  logic busy,
     output logic hold_n,
     output logic count_rst_n,
+    output logic clear,
     output logic capture,
     output logic valid
 );
@@ -31,10 +35,11 @@ module figdal_ctrl #(
         else if (count_delay != 2'd3) count_delay <= count_delay + 2'd1;
     assign count_rst_n = (count_delay == 2'd3);
 
-    // lock guard: tap8 high, or tap16 high with tap24 low, means more than one rising wave
+    // lock guard on the samplers' complements: t8 high, or t16 high with t24 low, means more
+    // than one rising wave
     logic [2:0] tap_meta, tap_sync;
     always_ff @(posedge clk) begin
-        tap_meta <= {tap24, tap16, tap8};
+        tap_meta <= ~{tapb24, tapb16, tapb8};
         tap_sync <= tap_meta;
     end
     wire wrong_wave = tap_sync[0] | (tap_sync[1] & ~tap_sync[2]);
@@ -57,6 +62,29 @@ module figdal_ctrl #(
             end else guard_count <= guard_count + 1'b1;
         end else guard_count <= '0;
     end
+
+    // front-end watchdog: busy for BUSY_CYCLES edges means a conversion was lost, because a
+    // finished one ends busy with its own rearm
+    logic [1:0] busy_sync;
+    logic [$clog2(BUSY_CYCLES+1)-1:0] busy_count;
+    logic [$clog2(CLEAR_CYCLES+1)-1:0] clear_count;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            busy_sync   <= '0;
+            busy_count  <= '0;
+            clear_count <= '0;
+        end else begin
+            busy_sync <= {busy_sync[0], busy};
+            if (clear_count != '0) begin
+                clear_count <= clear_count - 1'b1;
+                busy_count  <= '0;
+            end else if (!busy_sync[1]) busy_count <= '0;
+            else if (busy_count == BUSY_CYCLES[$bits(busy_count)-1:0] - 1'b1) begin
+                clear_count <= CLEAR_CYCLES[$bits(clear_count)-1:0];
+                busy_count  <= '0;
+            end else busy_count <= busy_count + 1'b1;
+        end
+    assign clear = !run || (clear_count != '0);
 
     // hand-over: done toggles a request, the clock side answers after two flops
     logic request, answer;

@@ -3,16 +3,18 @@
 module figdal_logic (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        tap8,
-    input  logic        tap16,
-    input  logic        tap24,
+    input  logic        tapb8,
+    input  logic        tapb16,
+    input  logic        tapb24,
     input  logic        done,
-    input  logic [32:1] fired,
+    input  logic        busy,
+    input  logic [32:1] flag,
     input  logic [23:0] fine,
     input  logic [1:0]  count_rise,
     input  logic [1:0]  count_fall,
     output logic        hold_n,
     output logic        count_rst_n,
+    output logic        clear,
     output logic        valid,
     output logic        missed,
     output logic [9:0]  code
@@ -21,12 +23,12 @@ module figdal_logic (
     logic capture;
 
     figdal_ctrl control (
-        .clk, .rst_n, .tap8, .tap16, .tap24, .done,
-        .hold_n, .count_rst_n, .capture, .valid
+        .clk, .rst_n, .tapb8, .tapb16, .tapb24, .done, .busy,
+        .hold_n, .count_rst_n, .clear, .capture, .valid
     );
 
     figdal_code #(.FINE_BITS(24)) assembly (
-        .done, .capture, .rst_n, .fired, .fine, .count_rise, .count_fall,
+        .done, .capture, .rst_n, .flag, .fine, .count_rise, .count_fall,
         .code, .missed
     );
 

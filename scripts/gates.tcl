@@ -1,10 +1,12 @@
 # writes the mapped logic as a SPICE subcircuit of sky130_fd_sc_hd cells
-# usage: tclsh scripts/gates.tcl NETLIST.json CELLS.spice TOP OUT.spice
+# usage: tclsh scripts/gates.tcl NETLIST.json CELLS.spice TOP OUT.spice [STATE INSTANCE OUT.ic]
+# STATE is a Tcl dict file of register values; OUT.ic then holds the .ic lines that start
+# every flip-flop of INSTANCE in that state (registers not named start at 0)
 package require json
 
-lassign $argv json_path cells_path top out_path
-if {$out_path eq ""} {
-    puts stderr "usage: gates.tcl NETLIST.json CELLS.spice TOP OUT.spice"
+lassign $argv json_path cells_path top out_path state_path instance ic_path
+if {$out_path eq "" || ($state_path ne "" && $ic_path eq "")} {
+    puts stderr "usage: gates.tcl NETLIST.json CELLS.spice TOP OUT.spice \[STATE INSTANCE OUT.ic\]"
     exit 2
 }
 
@@ -60,6 +62,26 @@ proc bit_name {bit} {
     return "n$bit"
 }
 
+# register bit of every flip-flop output, for the start state
+set registers [dict create]
+dict for {net body} [dict get $module netnames] {
+    if {[dict exists $body hide_name] && [dict get $body hide_name]} continue
+    set index 0
+    foreach bit [dict get $body bits] {
+        if {![dict exists $registers $bit]} {dict set registers $bit [list $net $index]}
+        incr index
+    }
+}
+
+# slave storage node of each kit flip-flop, which holds the value of Q
+set storage {
+    sky130_fd_sc_hd__dfrtp_1 {a_1108_47# a_1283_21#}
+    sky130_fd_sc_hd__dfxtp_1 {a_891_413# a_1059_315#}
+}
+set state [dict create]
+if {$state_path ne ""} {set state [slurp $state_path]}
+set initial ""
+
 set output ".subckt $top [join $ports] vdd vss\n"
 set count 0
 dict for {cell body} [dict get $module cells] {
@@ -84,10 +106,30 @@ dict for {cell body} [dict get $module cells] {
         }
     }
     append output "x[incr count] [join $nodes] $type\n"
+
+    if {[string match *__df* $type]} {
+        if {![dict exists $storage $type]} {
+            puts stderr "gates.tcl: no storage node known for $type"
+            exit 1
+        }
+        lassign [dict get $registers [lindex [dict get $connections Q] 0]] register index
+        set value 0
+        if {[dict exists $state $register]} {
+            set value [expr {([dict get $state $register] >> $index) & 1}]
+        }
+        lassign [dict get $storage $type] true_node false_node
+        append initial ".ic v($instance.x$count.$true_node)=[expr {$value ? "{vdd}" : 0}]"
+        append initial " v($instance.x$count.$false_node)=[expr {$value ? 0 : "{vdd}"}]\n"
+    }
 }
 append output ".ends $top\n"
 
 set channel [open $out_path w]
 puts -nonewline $channel "* written by scripts/gates.tcl from $json_path\n$output"
 close $channel
+if {$ic_path ne ""} {
+    set channel [open $ic_path w]
+    puts -nonewline $channel "* written by scripts/gates.tcl from $json_path and $state_path\n$initial"
+    close $channel
+}
 puts "gates.tcl: $count cells"

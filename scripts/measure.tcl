@@ -93,9 +93,24 @@ proc measure::match_hits {hits records} {
 
 # code error against t/LSB with the constant offset (the mean) removed
 proc measure::sweep {hits records} {
+    return [assess $hits [match_hits $hits $records]]
+}
+
+# the same over hits split across runs, each run a list of its hits and its records
+proc measure::sweep_runs {runs} {
+    set hits {}
+    set matched {}
+    foreach run $runs {
+        lassign $run run_hits run_records
+        lappend hits {*}$run_hits
+        lappend matched {*}[match_hits $run_hits $run_records]
+    }
+    return [assess $hits $matched]
+}
+
+proc measure::assess {hits matched} {
     variable lsb
     variable span
-    set matched [match_hits $hits $records]
 
     set raw {}
     foreach hit $hits record $matched {

@@ -67,6 +67,21 @@ test sweep-count {a stuck upper count bit shows as 256 LSB} -body {
     expr {[dict get [measure::sweep $hits $records] code_error_lsb] >= 256}
 } -result 1
 
+test sweep-runs {runs whose times overlap are matched run by run} -body {
+    lassign [ideal_case {0 1300} {0 0}] hits_a records_a
+    lassign [ideal_case {2600 3900} {0 3}] hits_b records_b
+    set shift [expr {2 * 1024 * $lsb}]
+    set hits_b [lmap hit $hits_b {expr {$hit - $shift}}]
+    set records_b [lmap record $records_b {lreplace $record 0 0 [expr {[lindex $record 0] - $shift}]}]
+    set result [measure::sweep_runs [list [list $hits_a $records_a] [list $hits_b $records_b]]]
+    list [format %.3f [dict get $result code_error_lsb]] [dict get $result codes]
+} -result {2.250 {100 376 652 931}}
+
+test sweep-runs-missing {a run whose hit gave no code fails} -body {
+    lassign [ideal_case {0 1300} {0 0}] hits records
+    measure::sweep_runs [list [list $hits $records] [list $hits [lrange $records 0 0]]]
+} -returnCodes error -match glob -result {*hit 2 *gave no valid code}
+
 test sweep-latency {conversion time is the slowest valid after its hit} -body {
     set hits [list 10e-9 50e-9]
     set records [list [list 28e-9 5 0] [list 71e-9 5 0]]
