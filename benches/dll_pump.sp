@@ -1,44 +1,69 @@
-pfd and pump step, fb early by 300 ps then late by 300 ps
-.param vddl_level=1.2
+pfd and pump charge against the phase of t32, from the lock point
+.param vctrl_level=0.951
 
-vsup vdd 0 {vdd}
+vsup vdd_src 0 {vdd}
+rpkg vdd_src vdd_pkg 0.5
+lpkg vdd_pkg vdd 1n
 vgnd vss 0 0
-vlow vddl_src 0 {vddl_level}
-rlow vddl_src vddl 1
-vref ref_src 0 pulse(0 {vddl_level} 1n 50p 50p 3.075n 6.25n)
-rref ref_src ref 50
-vfb fb_src 0 pulse(0 {vddl_level} 0.7n 50p 50p 3.075n 6.25n)
-rfb fb_src fb 50
-vhold hold_src 0 pwl(0 0 1.3n 0 1.35n {vdd})
-rhold hold_src hold_n 50
+vref vref_src 0 {1.5 * ref_scale}
+rref vref_src vref_reg 10k
+xreg vdd vss vref_reg vddl_dll vddl_cnv reg12
 
-xpfd ref fb hold_n up dn vddl vss pfd
-xcp up dn nbias vctrl vbuf hold_n vdd vss cp
+* t0 and t32 as the line gives them, each through its sampler's buffer
+vt0 t0_src 0 pulse(0 1.2 3n 50p 50p 3.075n 6.25n)
+rt0 t0_src t0 50
+vt32 t32_src 0 pulse(0 1.2 3n 50p 50p 3.075n 6.25n)
+rt32 t32_src t32 50
+vhold hold_src 0 {vdd}
+rhold hold_src hold_n 50
+xs0 t0 vss q0 qb0 tapb0 vddl_dll vddl_dll vss tap_sample
+xs32 t32 vss q32 qb32 tapb32 vddl_dll vddl_cnv vss tap_sample
+
+xpfd tapb0 tapb32 hold_n up dn vddl_dll vss pfd
+xcp up dn vctrl vbuf hold_n vdd vss cp
 xota vctrl vbuf nbias vdd vss ota5t
-xbias vdd vddl vss nbias pbias bias_gen
+xbias vdd vddl_dll vss nbias pbias bias_gen
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
-xc2 vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
+xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 cw_vctrl vctrl vss 30f
-.ic v(vctrl)=0.9
+* filter at the corner's lock point
+.ic v(vctrl)={vctrl_level} v(vbuf)={vctrl_level}
 
 .control
 set num_threads=1
-save ref fb hold_n up dn vctrl vbuf nbias pbias
-foreach start 0.7n 1.3n
-  alter @vfb[pulse] = [ 0 1.2 $start 50p 50p 3.075n 6.25n ]
-  tran 1p 80n 0 5p
-  meas tran first_up when v(up)=0.6 rise=1
-  meas tran first_dn when v(dn)=0.6 rise=1
-  meas tran width_up trig v(up) val=0.6 rise=4 targ v(up) val=0.6 fall=4
-  meas tran width_dn trig v(dn) val=0.6 rise=4 targ v(dn) val=0.6 fall=4
-  meas tran v_early find v(vctrl) at=30n
-  meas tran v_late find v(vctrl) at=80n
-  meas tran vbuf_late find v(vbuf) at=80n
-  meas tran nbias_v find v(nbias) at=80n
-  let step_mv = (v_late - v_early) / 8 * 1000
-  let offset_mv = (vbuf_late - v_late) * 1000
-  echo "case $start first_up $&first_up first_dn $&first_dn width_up $&width_up width_dn $&width_dn step_mv $&step_mv vctrl $&v_late offset_mv $&offset_mv nbias $&nbias_v"
+save vctrl vbuf up dn tapb0 tapb32
+let phases = vector(5) * 15p - 30p
+let rates = vector(5)
+let k = 0
+dowhile k < 5
+  let start = 3n + phases[k]
+  alter @vt32[pulse] = [ 0 1.2 $&start 50p 50p 3.075n 6.25n ]
+  tran 5p 100n 0 10p
+  meas tran v_early find v(vctrl) at=34.25n
+  meas tran v_late find v(vctrl) at=96.75n
+  let rates[k] = (v_late - v_early) / 10 * 1e6
+  meas tran width_up trig v(up) val=0.6 rise=8 targ v(up) val=0.6 fall=8
+  meas tran width_dn trig v(dn) val=0.6 rise=8 targ v(dn) val=0.6 fall=8
+  let phase_ps = phases[k] * 1e12
+  let rate_uv = rates[k]
+  echo "phase_ps $&phase_ps rate_uv_per_cycle $&rate_uv width_up $&width_up width_dn $&width_dn"
   destroy all
+  let k = k + 1
+end
+* zero-charge phase by interpolation between the sweep points that bracket it
+let found = 0
+let k = 0
+dowhile k < 4
+  if rates[k] * rates[k + 1] <= 0
+    let zero_ps = (phases[k] - rates[k] * (phases[k + 1] - phases[k]) / (rates[k + 1] - rates[k])) * 1e12
+    let found = 1
+  end
+  let k = k + 1
+end
+if found = 1
+  echo "zero_charge_phase_ps = $&zero_ps"
+else
+  echo "no zero-charge phase within 30 ps"
 end
 .endc
 .end

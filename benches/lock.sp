@@ -1,4 +1,4 @@
-dll lock from power-up with reg12, bias_gen and clk_buf
+dll lock from power-up with reg12, bias_gen, clk_buf and the tap samplers
 
 vsup vdd_src 0 pwl(0 0 200n {vdd})
 rpkg vdd_src vdd_pkg 0.5
@@ -11,15 +11,60 @@ rclk clk_src clk 50
 * chip reset released at 75 % of the supply ramp; figdal_ctrl holds the DLL for 32 cycles
 vreset reset_src 0 pwl(0 0 150n 0 150.05n {vdd})
 rreset reset_src rst_n 50
-xup8 t8 tap8_h vdd vddl_dll vss level_up
-xup16 t16 tap16_h vdd vddl_dll vss level_up
-xup24 t24 tap24_h vdd vddl_dll vss level_up
+
+xreg vdd vss vref_reg vddl_dll vddl_cnv reg12
+xbuf clk clk_l clk_cnt vdd vddl_dll vss clk_buf
+xdll clk_l hold_n tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
+.include spice/dll.spice
+
+* channel samplers, never clocked, and tapb32 closes the loop
+xs1 t1 vss q1 qb1 tapb1 vddl_dll vddl_cnv vss tap_sample
+xs2 t2 vss q2 qb2 tapb2 vddl_dll vddl_cnv vss tap_sample
+xs3 t3 vss q3 qb3 tapb3 vddl_dll vddl_cnv vss tap_sample
+xs4 t4 vss q4 qb4 tapb4 vddl_dll vddl_cnv vss tap_sample
+xs5 t5 vss q5 qb5 tapb5 vddl_dll vddl_cnv vss tap_sample
+xs6 t6 vss q6 qb6 tapb6 vddl_dll vddl_cnv vss tap_sample
+xs7 t7 vss q7 qb7 tapb7 vddl_dll vddl_cnv vss tap_sample
+xs8 t8 vss q8 qb8 tapb8 vddl_dll vddl_cnv vss tap_sample
+xs9 t9 vss q9 qb9 tapb9 vddl_dll vddl_cnv vss tap_sample
+xs10 t10 vss q10 qb10 tapb10 vddl_dll vddl_cnv vss tap_sample
+xs11 t11 vss q11 qb11 tapb11 vddl_dll vddl_cnv vss tap_sample
+xs12 t12 vss q12 qb12 tapb12 vddl_dll vddl_cnv vss tap_sample
+xs13 t13 vss q13 qb13 tapb13 vddl_dll vddl_cnv vss tap_sample
+xs14 t14 vss q14 qb14 tapb14 vddl_dll vddl_cnv vss tap_sample
+xs15 t15 vss q15 qb15 tapb15 vddl_dll vddl_cnv vss tap_sample
+xs16 t16 vss q16 qb16 tapb16 vddl_dll vddl_cnv vss tap_sample
+xs17 t17 vss q17 qb17 tapb17 vddl_dll vddl_cnv vss tap_sample
+xs18 t18 vss q18 qb18 tapb18 vddl_dll vddl_cnv vss tap_sample
+xs19 t19 vss q19 qb19 tapb19 vddl_dll vddl_cnv vss tap_sample
+xs20 t20 vss q20 qb20 tapb20 vddl_dll vddl_cnv vss tap_sample
+xs21 t21 vss q21 qb21 tapb21 vddl_dll vddl_cnv vss tap_sample
+xs22 t22 vss q22 qb22 tapb22 vddl_dll vddl_cnv vss tap_sample
+xs23 t23 vss q23 qb23 tapb23 vddl_dll vddl_cnv vss tap_sample
+xs24 t24 vss q24 qb24 tapb24 vddl_dll vddl_cnv vss tap_sample
+xs25 t25 vss q25 qb25 tapb25 vddl_dll vddl_cnv vss tap_sample
+xs26 t26 vss q26 qb26 tapb26 vddl_dll vddl_cnv vss tap_sample
+xs27 t27 vss q27 qb27 tapb27 vddl_dll vddl_cnv vss tap_sample
+xs28 t28 vss q28 qb28 tapb28 vddl_dll vddl_cnv vss tap_sample
+xs29 t29 vss q29 qb29 tapb29 vddl_dll vddl_cnv vss tap_sample
+xs30 t30 vss q30 qb30 tapb30 vddl_dll vddl_cnv vss tap_sample
+xs31 t31 vss q31 qb31 tapb31 vddl_dll vddl_cnv vss tap_sample
+xs32 t32 vss q32 qb32 tapb32 vddl_dll vddl_cnv vss tap_sample
+
+* counter clock input, idac4 input on vbuf
+xcnt vss clk_cnt vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
+
+* logic, with the lock guard on the samplers' buffered copies and every other input low
+xup8 tapb8 tapb8_h vdd vddl_dll vss level_up
+xup16 tapb16 tapb16_h vdd vddl_dll vss level_up
+xup24 tapb24 tapb24_h vdd vddl_dll vss level_up
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 .model dll_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/figdal_logic.vvp"] delay=300p
-ainputs [clk rst_n tap8_h tap16_h tap24_h vss] [d_clk d_rst_n d_tap8 d_tap16 d_tap24 d_zero] to_logic
-alogic [d_clk d_rst_n d_tap8 d_tap16 d_tap24 d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
-+ [d_hold_n d_count_rst_n d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
+ainputs [clk rst_n tapb8_h tapb16_h tapb24_h vss] [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_zero] to_logic
+alogic [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
++ [d_hold_n d_count_rst_n d_clear d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + dll_logic
 aoutputs [d_hold_n] [hold_logic] from_logic
 xdrive_hold hold_logic hold_n vdd vss logic_driver
@@ -27,130 +72,130 @@ xdrive_hold hold_logic hold_n vdd vss logic_driver
 * the bridges would cut trtol to 1 for the whole circuit; the analog default is kept
 .option xtrtol=7 klu
 
-xreg vdd vss vref_reg vddl_dll vddl_cnv reg12
-xbuf clk clk_l clk_cnt vdd vddl_dll vss clk_buf
-xdll clk_l hold_n vctrl vbuf t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
-.include spice/dll.spice
-
-* counter clock input, idac4 input on vbuf, tap_sense inputs
-xcnt vss clk_cnt vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
-xln1 vss t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp1 vddl_cnv t1 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln2 vss t2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp2 vddl_cnv t2 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln3 vss t3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp3 vddl_cnv t3 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln4 vss t4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp4 vddl_cnv t4 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln5 vss t5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp5 vddl_cnv t5 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln6 vss t6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp6 vddl_cnv t6 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln7 vss t7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp7 vddl_cnv t7 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln8 vss t8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp8 vddl_cnv t8 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln9 vss t9 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp9 vddl_cnv t9 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln10 vss t10 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp10 vddl_cnv t10 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln11 vss t11 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp11 vddl_cnv t11 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln12 vss t12 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp12 vddl_cnv t12 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln13 vss t13 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp13 vddl_cnv t13 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln14 vss t14 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp14 vddl_cnv t14 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln15 vss t15 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp15 vddl_cnv t15 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln16 vss t16 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp16 vddl_cnv t16 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln17 vss t17 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp17 vddl_cnv t17 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln18 vss t18 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp18 vddl_cnv t18 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln19 vss t19 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp19 vddl_cnv t19 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln20 vss t20 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp20 vddl_cnv t20 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln21 vss t21 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp21 vddl_cnv t21 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln22 vss t22 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp22 vddl_cnv t22 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln23 vss t23 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp23 vddl_cnv t23 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln24 vss t24 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp24 vddl_cnv t24 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln25 vss t25 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp25 vddl_cnv t25 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln26 vss t26 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp26 vddl_cnv t26 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln27 vss t27 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp27 vddl_cnv t27 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln28 vss t28 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp28 vddl_cnv t28 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln29 vss t29 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp29 vddl_cnv t29 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln30 vss t30 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp30 vddl_cnv t30 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln31 vss t31 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp31 vddl_cnv t31 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xln32 vss t32 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp32 vddl_cnv t32 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-
 .control
 set num_threads=1
-save clk_l t32 vddl_dll vddl_cnv vctrl vbuf hold_n
-tran 5p 1.2u 0 20p
+save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n
 
-let last = length(time) - 1
-let half = v(vddl_dll)[last] / 2
+* A cycle starts at each rising clock edge from 300 ns on. The run is checked every 25 ns and
+* stops once the last 16 cycles are inside 0.5 % and the last 12 agree within 0.03 %.
 let period = 6.25n
-let first = 360n
-let cycles = floor((time[last] - first - 2 * period) / period)
-let errors = vector(cycles)
-let ends = vector(cycles)
-let k = 0
-dowhile k < cycles
-  let from = first + k * period
-  meas tran edge_clk when v(clk_l)=$&half rise=1 td=$&from
-  let from_line = edge_clk + period / 2
-  meas tran edge_line when v(t32)=$&half rise=1 td=$&from_line
-  let errors[k] = ((edge_line - edge_clk) / period - 1) * 100
-  let ends[k] = edge_line
-  if k - 8 * floor(k / 8) = 0
-    let error_now = errors[k]
-    meas tran vctrl_now find v(vctrl) at=$&edge_clk
-    echo "cycle $&k error_pct $&error_now vctrl $&vctrl_now"
-  end
-  let k = k + 1
-end
-
-* lock time is the end of the last cycle outside 0.5 %, and the error is the worst of the last 10 cycles;
-* a run that ends unlocked prints no lock time
+let first = 300n
+let stop_at = 2u
+let errors = vector(320)
+let ends = vector(320)
+let spans = vector(320)
+let cycles = 0
 let lock = 0
-let worst = 0
-let k = 0
-dowhile k < cycles
-  if abs(errors[k]) > 0.5
-    let lock = ends[k]
+let lock_cycle = 0
+let settled = 0
+let finished = 0
+let limit = 500n
+stop when time > $&limit
+tran 5p $&stop_at 0 20p
+
+dowhile finished = 0
+  let last = length(time) - 1
+  let now = time[last]
+  let half = v(vddl_dll)[last] / 2
+  let from = first + cycles * period
+  dowhile from + 2 * period < now
+    let edge_t0 = 0
+    let edge_t32 = 0
+    meas tran edge_t0 when v(t0)=$&half rise=1 td=$&from
+    let from_line = edge_t0 + period / 2
+    meas tran edge_t32 when v(t32)=$&half rise=1 td=$&from_line
+    if edge_t0 < from
+      echo "error: no t0 edge after $&from"
+    end
+    if edge_t32 < from_line
+      echo "error: no t32 edge after $&from_line"
+    end
+    let spans[cycles] = edge_t32 - edge_t0
+    let errors[cycles] = (spans[cycles] / period - 1) * 100
+    let ends[cycles] = edge_t32
+    if abs(errors[cycles]) > 0.5
+      let lock = edge_t32
+      let lock_cycle = cycles
+    end
+    if cycles - 8 * floor(cycles / 8) = 0
+      let error_now = errors[cycles]
+      meas tran vctrl_now find v(vctrl) at=$&edge_t0
+      echo "cycle $&cycles error_pct $&error_now vctrl $&vctrl_now"
+    end
+    let cycles = cycles + 1
+    let from = first + cycles * period
   end
-  if k >= cycles - 10
-    if abs(errors[k]) > abs(worst)
-      let worst = errors[k]
+
+  let high = -100
+  let low = 100
+  let k = cycles - 12
+  dowhile k < cycles
+    if errors[k] > high
+      let high = errors[k]
+    end
+    if errors[k] < low
+      let low = errors[k]
+    end
+    let k = k + 1
+  end
+  if cycles - lock_cycle > 16
+    if high - low < 0.03
+      let settled = 1
     end
   end
+  if settled = 1
+    let finished = 1
+  end
+  if now > stop_at - period
+    let finished = 1
+  end
+  if finished = 0
+    delete all
+    let limit = now + 25n
+    stop when time > $&limit
+    resume
+  end
+end
+
+* settled figures over the last 8 cycles
+let error_sum = 0
+let span_sum = 0
+let k = cycles - 8
+dowhile k < cycles
+  let error_sum = error_sum + errors[k]
+  let span_sum = span_sum + spans[k]
   let k = k + 1
 end
+let delay_error_pct = error_sum / 8
+let t32_t0_ps = span_sum / 8 * 1e12
+* stages 1 to 3 on the rising wave and stage 1 on the falling wave, from the last cycle
+let from = first + (cycles - 1) * period
+meas tran edge_t0 when v(t0)=$&half rise=1 td=$&from
+meas tran edge_t1 when v(t1)=$&half fall=1 td=$&edge_t0
+meas tran edge_t2 when v(t2)=$&half rise=1 td=$&edge_t1
+meas tran edge_t3 when v(t3)=$&half fall=1 td=$&edge_t2
+meas tran edge_t0_fall when v(t0)=$&half fall=1 td=$&from
+meas tran edge_t1_rise when v(t1)=$&half rise=1 td=$&edge_t0_fall
+let t1_t0_ps = (edge_t1 - edge_t0) * 1e12
+let t2_t1_ps = (edge_t2 - edge_t1) * 1e12
+let t3_t2_ps = (edge_t3 - edge_t2) * 1e12
+let t1_t0_fall_ps = (edge_t1_rise - edge_t0_fall) * 1e12
+let stage_error_pct = ((t1_t0_ps + t1_t0_fall_ps) / 2 / (t32_t0_ps / 32) - 1) * 100
 let lock_us = lock * 1e6
-if abs(errors[cycles - 1]) > 0.5
-  echo "unlocked at the end of the run"
-else
+let end_us = now * 1e6
+if settled = 1
   echo "lock_time_us = $&lock_us"
+else
+  echo "unlocked at the end of the run"
 end
-echo "delay_error_pct = $&worst"
+echo "delay_error_pct = $&delay_error_pct"
+echo "t32_t0_ps = $&t32_t0_ps"
+echo "t1_t0_ps = $&t1_t0_ps"
+echo "t2_t1_ps = $&t2_t1_ps"
+echo "t3_t2_ps = $&t3_t2_ps"
+echo "t1_t0_fall_ps = $&t1_t0_fall_ps"
+echo "stage_error_pct = $&stage_error_pct"
+echo "stopped_us = $&end_us"
 let vddl_dll_v = v(vddl_dll)[last]
 let vddl_cnv_v = v(vddl_cnv)[last]
 let vctrl_v = v(vctrl)[last]

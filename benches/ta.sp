@@ -1,37 +1,80 @@
-* ta_core gain from two residue widths
-.param vddl_v=1.2
-.param vrep_v=0.92
-.param tw1=200p
-.param tw2=400p
-.param th1=2n
-.param th2=17n
+* ta_core and ta_ctrl on reg12, residues of four widths in both orders
+.param vctrl_lock=0.8724
+.param vin=1.2
+.param tfirst=10n
+.param period=25n
+.param r1=400p
+.param r2=450p
+.param r3=520p
+.param r4=580p
 
-* supplies
-vsup vsup 0 {vddl_v}
-rsup vsup vddl 1
-vhigh vhigh 0 {vdd}
-rhigh vhigh vdd 1
+* supplies through the package
+vsup vdd_src 0 {vdd}
+rpkg vdd_src vdd_pkg 0.5
+lpkg vdd_pkg vdd 1n
 vgnd vss 0 0
+vref vref_src 0 {1.5 * ref_scale}
+rref vref_src vref_reg 10k
+xreg vdd vss vref_reg vddl_dll vddl reg12
 
-* vrep at the line's lock vctrl, behind a source impedance like the trim's, and the replica starve bias
-vrs vrep_s 0 {vrep_v}
-rrep vrep_s vrep 10k
-xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+* loop filter node of the dll, held at its lock value
+vlock vlock_src 0 {vctrl_lock}
+rlock vlock_src vctrl 10k
+xcf vctrl vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+
+* replica control: follower, trim dac at code 8, pmos starve bias
+xbias vdd vddl_dll vss nbias pbias bias_gen
+xota vctrl vbuf nbias vdd vss ota5t
+xdac vdd vss vss vss vctrl vrep vbuf vdd vss idac4
 xsb vrep vcp_rep vddl vss starve_bias
 
-* residue pulses through 50 ohm and a kit inverter pair
-vres rsrc 0 pwl(0 0 {th1} 0 {th1+50p} {vddl_v} {th1+tw1} {vddl_v} {th1+tw1+50p} 0
-+ {th2} 0 {th2+50p} {vddl_v} {th2+tw2} {vddl_v} {th2+tw2+50p} 0)
-rres rsrc rin 50
-xp1 resb rin vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 resb rin vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 res resb vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 res resb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hit and stop pulses through 50 ohm
+vhit hit_src 0 pulse(0 {vin} {tfirst} 50p 50p 1n {period})
+vsel sel_src 0 pwl(0 0
++ {tfirst + 0 * period + r1} 0 {tfirst + 0 * period + r1 + 50p} {vin} {tfirst + 0 * period + r1 + 1n} {vin} {tfirst + 0 * period + r1 + 1.05n} 0
++ {tfirst + 1 * period + r2} 0 {tfirst + 1 * period + r2 + 50p} {vin} {tfirst + 1 * period + r2 + 1n} {vin} {tfirst + 1 * period + r2 + 1.05n} 0
++ {tfirst + 2 * period + r3} 0 {tfirst + 2 * period + r3 + 50p} {vin} {tfirst + 2 * period + r3 + 1n} {vin} {tfirst + 2 * period + r3 + 1.05n} 0
++ {tfirst + 3 * period + r4} 0 {tfirst + 3 * period + r4 + 50p} {vin} {tfirst + 3 * period + r4 + 1n} {vin} {tfirst + 3 * period + r4 + 1.05n} 0
++ {tfirst + 4 * period + r4} 0 {tfirst + 4 * period + r4 + 50p} {vin} {tfirst + 4 * period + r4 + 1n} {vin} {tfirst + 4 * period + r4 + 1.05n} 0
++ {tfirst + 5 * period + r3} 0 {tfirst + 5 * period + r3 + 50p} {vin} {tfirst + 5 * period + r3 + 1n} {vin} {tfirst + 5 * period + r3 + 1.05n} 0
++ {tfirst + 6 * period + r2} 0 {tfirst + 6 * period + r2 + 50p} {vin} {tfirst + 6 * period + r2 + 1n} {vin} {tfirst + 6 * period + r2 + 1.05n} 0
++ {tfirst + 7 * period + r1} 0 {tfirst + 7 * period + r1 + 50p} {vin} {tfirst + 7 * period + r1 + 1n} {vin} {tfirst + 7 * period + r1 + 1.05n} 0)
+rhit hit_src hit_in 50
+rsel sel_src sel_in 50
 
-xdut res vrep vcp_rep f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
-+ done rearm vddl vss ta_core
+* clear once, from the logic through a kit inverter pair on vdd
+vclr clear_src 0 pwl(0 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0)
+rclr clear_src clear_in 50
+xpc1 clear_b clear_in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc1 clear_b clear_in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc2 clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc2 clear clear_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* fine and done each feed one level shifter
+* front end stand-in: a nor latch per edge, set by the pulse, reset by rearm or clear,
+* then the edge_select output driver
+.subckt fe_latch set rearm clear out vddl vss
+xp1 qb_1 set vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 qb q qb_1 vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 qb set vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn2 qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xp3 q_1 rearm vddl vddl sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp4 q_2 clear q_1 vddl sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp5 q qb q_2 vddl sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3 q rearm vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn4 q clear vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn5 q qb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpd out qb vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd out qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fe_latch
+xfa hit_in rearm clear start vddl vss fe_latch
+xfb sel_in rearm clear stop vddl vss fe_latch
+
+xcore start stop vrep vcp_rep idle_b
++ f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ start_b tb tick vdd vddl vss ta_core
+xctrl start_b clear tb tick idle_b done rearm vddl vss ta_ctrl
+
+* each fine bit and done feed one level shifter
 xu0 f0 u0 vdd vddl vss level_up
 xu1 f1 u1 vdd vddl vss level_up
 xu2 f2 u2 vdd vddl vss level_up
@@ -58,131 +101,217 @@ xu22 f22 u22 vdd vddl vss level_up
 xu23 f23 u23 vdd vddl vss level_up
 xud done udone vdd vddl vss level_up
 
-* rearm clears 32 tap_sense and first_edge, about 100 fF of gates
+* rearm resets the front end, about 100 fF of gates
 xlr vss rearm vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire estimates on the long nets of the core
+cw_en xcore.en vss 15f
+cw_en_b xcore.en_b vss 15f
+cw_start_b start_b vss 10f
+cw_start start vss 10f
+cw_stop stop vss 10f
+cw_vrep vrep vss 20f
+cw_vcp_rep vcp_rep vss 20f
+cw_fine_0 f0 vss 5f
+cw_fine_1 f1 vss 5f
+cw_fine_2 f2 vss 5f
+cw_fine_3 f3 vss 5f
+cw_fine_4 f4 vss 5f
+cw_fine_5 f5 vss 5f
+cw_fine_6 f6 vss 5f
+cw_fine_7 f7 vss 5f
+cw_fine_8 f8 vss 5f
+cw_fine_9 f9 vss 5f
+cw_fine_10 f10 vss 5f
+cw_fine_11 f11 vss 5f
+cw_fine_12 f12 vss 5f
+cw_fine_13 f13 vss 5f
+cw_fine_14 f14 vss 5f
+cw_fine_15 f15 vss 5f
+cw_fine_16 f16 vss 5f
+cw_fine_17 f17 vss 5f
+cw_fine_18 f18 vss 5f
+cw_fine_19 f19 vss 5f
+cw_fine_20 f20 vss 5f
+cw_fine_21 f21 vss 5f
+cw_fine_22 f22 vss 5f
+cw_fine_23 f23 vss 5f
 
 .control
 set num_threads=1
-save vddl res done rearm xdut.en xdut.ta xdut.tb xdut.l3 xdut.l13 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23
-tran 1p 30n 0 5p
+option klu
+save start stop done rearm vddl vrep idle_b tb xcore.en xcore.en_b xcore.ra1 xcore.ra2
++ xcore.l1 xcore.l2 xcore.l3 xcore.l4 xcore.l5 xcore.l6 xcore.l7 xcore.l8 xcore.l9 xcore.l10 xcore.l11 xcore.l12
++ xcore.l13 xcore.l14 xcore.l15 xcore.l16 xcore.l17 xcore.l18 xcore.l19 xcore.l20 xcore.l21 xcore.l22 xcore.l23 xcore.l24
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23
+tran 5p 216n 0 20p
 let vh = 0.5 * v(vddl)[0]
+let ent = integ(v(xcore.en) / v(vddl))
+let nconv = 8
+let tfirst = 10n
+let period = 13n
+let failures = 0
 
-* the cell must come out of the operating point idle
-let idle_ok = (v(done)[0] lt vh) * (v(rearm)[0] lt vh) * (v(xdut.en)[0] gt vh)
+* idle after the operating point and the clear pulse
+meas tran d_pre find v(done) at=9n
+meas tran r_pre find v(rearm) at=9n
+meas tran s_pre find v(start) at=9n
+let idle_ok = (d_pre lt vh) * (r_pre lt vh) * (s_pre lt vh)
 
-* residue widths as the core sees them
-meas tran ra when v(res)=vh rise=1
-meas tran fa when v(res)=vh fall=1
-meas tran rb when v(res)=vh rise=2
-meas tran fb when v(res)=vh fall=2
-let wa = fa - ra
-let wb = fb - rb
-
-* hit to done, and the rearm pulse
-meas tran da when v(done)=vh rise=1
-meas tran db when v(done)=vh rise=2
-meas tran rra when v(rearm)=vh rise=1
-meas tran rrf when v(rearm)=vh fall=1
-
-* loop half period from the first ring
-meas tran tr1 when v(xdut.ta)=vh rise=1 from=$&ra
-meas tran tr2 when v(xdut.ta)=vh rise=2 from=$&ra
-let half_ps = 1e12 * (tr2 - tr1) / 2
-
-* en is high while idle, so each conversion starts with one fall and then carries eight pulses
-let ena = 0
-let enb = 0
-let gap = 1
-let k = 1
-while k le 8
-  let kf = k + 1
-  meas tran eru when v(xdut.en)=vh rise=$&k from=$&ra
-  meas tran efu when v(xdut.en)=vh fall=$&kf from=$&ra
-  let ena = ena + efu - eru
-  if k gt 1
-    let gap = (gap lt (eru - efp)) * gap + (gap ge (eru - efp)) * (eru - efp)
-  end
-  let efp = efu
-  let k = k + 1
-end
-let k = 1
-while k le 8
-  let kf = k + 1
-  meas tran erv when v(xdut.en)=vh rise=$&k from=$&rb
-  meas tran efv when v(xdut.en)=vh fall=$&kf from=$&rb
-  let enb = enb + efv - erv
-  if k gt 1
-    let gap = (gap lt (erv - efp)) * gap + (gap ge (erv - efp)) * (erv - efp)
-  end
-  let efp = efv
-  let k = k + 1
-end
-
-* enable pulses between the hit and done, which must be exactly eight
-let hi = v(xdut.en) gt vh
-let npt = length(hi)
-let up = hi[1,npt-1] gt hi[0,npt-2]
-let tm = time[1,npt-1]
-let npa = mean(up * (tm gt ra) * (tm lt da)) * (npt - 1)
-let npb = mean(up * (tm gt rb) * (tm lt db)) * (npt - 1)
-
-* thermometer half a ns after done
-let ta = da + 0.5n
-let tb = db + 0.5n
-let na = 0
-let nb = 0
+let res = vector(nconv)
+let cnt = vector(nconv)
+let jl = vector(nconv)
+let el = vector(nconv)
+let ee = vector(nconv)
 let bubbles = 0
-let pa = 1
-let pb = 1
-let k = 0
-while k le 23
-  meas tran fva find v(f$&k) at=$&ta
-  meas tran fvb find v(f$&k) at=$&tb
-  let ba = fva gt vh
-  let bb = fvb gt vh
-  let na = na + ba
-  let nb = nb + bb
-  let bubbles = bubbles + (ba gt pa) + (bb gt pb)
-  let pa = ba
-  let pb = bb
-  let k = k + 1
+let done_worst = 0
+let rearm_end_worst = 0
+let rearm_gap_min = 1
+let droop_worst = 0
+let taus = 0
+let taun = 0
+let stsum = 0
+let stn = 0
+let c = 0
+while c lt nconv
+  let t0 = tfirst + c * period - 1n
+  let t1 = t0 + 12n
+
+  * residue at the core inputs
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(start)=vh rise=1 from=$&t0 to=$&t1
+  meas tran tb when v(stop)=vh rise=1 from=$&t0 to=$&t1
+  let res[c] = tb - ta
+  let failures = failures + (ta lt 0) + (tb lt 0)
+
+  * done, rearm, and start back low after rearm
+  let td = -1
+  let tr = -1
+  let tf = -1
+  let tl = -1
+  meas tran td when v(done)=vh rise=1 from=$&ta to=$&t1
+  meas tran tr when v(rearm)=vh rise=1 from=$&ta to=$&t1
+  meas tran tf when v(rearm)=vh fall=1 from=$&tr to=$&t1
+  meas tran tl when v(start)=vh fall=1 from=$&ta to=$&t1
+  let failures = failures + (td lt 0) + (tr lt 0) + (tf lt 0) + (tl lt 0)
+  let dn = td - ta
+  let rf = tf - ta
+  let rg = tr - td
+  let done_worst = (dn gt done_worst) * dn + (dn le done_worst) * done_worst
+  let rearm_end_worst = (rf gt rearm_end_worst) * rf + (rf le rearm_end_worst) * rearm_end_worst
+  let rearm_gap_min = (rg lt rearm_gap_min) * rg + (rg ge rearm_gap_min) * rearm_gap_min
+
+  * rail droop over the conversion
+  meas tran vpre find v(vddl) at=$&ta
+  meas tran vmin min v(vddl) from=$&ta to=$&t1
+  let dr = vpre - vmin
+  let droop_worst = (dr gt droop_worst) * dr + (dr le droop_worst) * droop_worst
+
+  * fine count 0.3 ns after done, and thermometer bubbles
+  let ts = td + 0.3n
+  let n = 0
+  let prev = 1
+  let k = 0
+  while k lt 24
+    meas tran fv find v(f$&k) at=$&ts
+    let bit = fv gt vh
+    let n = n + bit
+    let bubbles = bubbles + (bit gt prev)
+    let prev = bit
+    let k = k + 1
+  end
+  let cnt[c] = n
+
+  * stage crossings in enabled time
+  meas tran eend find ent at=$&td
+  let ee[c] = eend
+  let j = 1
+  while j le 24
+    let tj = -1
+    if j % 2
+      meas tran tj when v(xcore.l$&j)=vh rise=1 from=$&ta to=$&td
+    else
+      meas tran tj when v(xcore.l$&j)=vh fall=1 from=$&ta to=$&td
+    end
+    if tj gt 0
+      meas tran ej find ent at=$&tj
+      if j gt 1
+        let stsum = stsum + ej - eprev
+        let stn = stn + 1
+      end
+      let eprev = ej
+      let jl[c] = j
+      let el[c] = ej
+    end
+    let j = j + 1
+  end
+
+  * ring stage delay: ring a, stage 2, both edges
+  let e = 1
+  while e le 8
+    let u1 = -1
+    let u2 = -1
+    meas tran u1 when v(xcore.ra1)=vh cross=$&e from=$&ta to=$&td
+    meas tran u2 when v(xcore.ra2)=vh cross=$&e from=$&ta to=$&td
+    if (u1 gt 0) & (u2 gt u1)
+      let taus = taus + u2 - u1
+      let taun = taun + 1
+    end
+    let e = e + 1
+  end
+  let failures = failures + (taun lt 8 * (c + 1))
+
+  let rps = 1e12 * (tb - ta)
+  let dns = 1e9 * dn
+  let rfs = 1e9 * rf
+  let drm = 1e3 * dr
+  echo "conversion $&c residue_ps = $&rps fine_count = $&n done_ns = $&dns rearm_end_ns = $&rfs droop_mv = $&drm"
+  let c = c + 1
 end
 
-* replica stage delay from the enabled time between stages 3 and 13
-let ent = integ(v(xdut.en) / v(vddl))
-meas tran t3 when v(xdut.l3)=vh fall=1 from=$&rb
-meas tran t13 when v(xdut.l13)=vh fall=1 from=$&rb
-meas tran a3 find ent at=$&t3
-meas tran a13 find ent at=$&t13
-
-let gain = (enb - ena) / (wb - wa)
-let dna = da - ra
-let dnb = db - rb
-let done_ns = 1e9 * ((dna gt dnb) * dna + (dna le dnb) * dnb)
-let width_1_ps = 1e12 * wa
-let width_2_ps = 1e12 * wb
-let enable_1_ps = 1e12 * ena
-let enable_2_ps = 1e12 * enb
-let gap_ps = 1e12 * gap
-let rearm_delay_ns = 1e9 * (rra - da)
-let rearm_width_ns = 1e9 * (rrf - rra)
-let stage_ps = 1e12 * (a13 - a3) / 10
+* front position in stages, least-squares gain, residual per pass
+let tau_line = stsum / stn
+let tau_ring = taus / taun
+let pos = jl + (ee - el) / tau_line
+let mx = mean(res)
+let my = mean(pos)
+let slope = mean((res - mx) * (pos - my)) / mean((res - mx) * (res - mx))
+let gain = slope * tau_ring
+let gain_line = slope * tau_line
+let fitres = pos - my - slope * (res - mx)
+let fit_residual_ps = 1e12 * vecmax(abs(fitres)) * tau_line / 8
+let stages_min = vecmin(pos)
+let stages_max = vecmax(pos)
+let done_ns = 1e9 * done_worst
+let rearm_end_ns = 1e9 * rearm_end_worst
+let rearm_after_done_ns = 1e9 * rearm_gap_min
+let droop_mv = 1e3 * droop_worst
+let tau_ring_ps = 1e12 * tau_ring
+let tau_line_ps = 1e12 * tau_line
+let offset_ps = 1e12 * (my / slope - mx)
+let c = 0
+while c lt nconv
+  let fc = cnt[c]
+  let pc = pos[c]
+  echo "fine_$&c = $&fc"
+  echo "position_$&c = $&pc"
+  let c = c + 1
+end
 echo "gain = $&gain"
-echo "fine_count_1 = $&na"
-echo "fine_count_2 = $&nb"
-echo "bubbles = $&bubbles"
-echo "pulses_1 = $&npa"
-echo "pulses_2 = $&npb"
-echo "idle_at_start = $&idle_ok"
+echo "gain_line = $&gain_line"
+echo "fit_residual_ps = $&fit_residual_ps"
+echo "stages_min = $&stages_min"
+echo "stages_max = $&stages_max"
+echo "offset_ps = $&offset_ps"
 echo "done_ns = $&done_ns"
-echo "half_period_ps = $&half_ps"
-echo "gap_ps = $&gap_ps"
-echo "width_1_ps = $&width_1_ps"
-echo "width_2_ps = $&width_2_ps"
-echo "enable_1_ps = $&enable_1_ps"
-echo "enable_2_ps = $&enable_2_ps"
-echo "rearm_delay_ns = $&rearm_delay_ns"
-echo "rearm_width_ns = $&rearm_width_ns"
-echo "stage_ps = $&stage_ps"
+echo "rearm_end_ns = $&rearm_end_ns"
+echo "rearm_after_done_ns = $&rearm_after_done_ns"
+echo "droop_mv = $&droop_mv"
+echo "tau_ring_ps = $&tau_ring_ps"
+echo "tau_line_ps = $&tau_line_ps"
+echo "bubbles = $&bubbles"
+echo "idle_at_start = $&idle_ok"
+echo "failed_measures = $&failures"
 .endc
 .end

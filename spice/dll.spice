@@ -1,7 +1,8 @@
-.subckt dll clk_l hold_n vctrl vbuf t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl vss
+.subckt dll clk_l hold_n fb tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl vss
 
-* line
-xd1 clk_l t1 vctrl vcp vddl vss delay_cell
+* line between its dummies
+xd0 clk_l t0 vctrl vcp vddl vss delay_cell
+xd1 t0 t1 vctrl vcp vddl vss delay_cell
 xd2 t1 t2 vctrl vcp vddl vss delay_cell
 xd3 t2 t3 vctrl vcp vddl vss delay_cell
 xd4 t3 t4 vctrl vcp vddl vss delay_cell
@@ -33,19 +34,27 @@ xd29 t28 t29 vctrl vcp vddl vss delay_cell
 xd30 t29 t30 vctrl vcp vddl vss delay_cell
 xd31 t30 t31 vctrl vcp vddl vss delay_cell
 xd32 t31 t32 vctrl vcp vddl vss delay_cell
+xd33 t32 tend vctrl vcp vddl vss delay_cell
 xsb vctrl vcp vddl vss starve_bias
 
+* the end dummy drives the input of one more stage, as every stage of the line does
+xendn vss tend vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xendp vddl tend vddl vddl sky130_fd_pr__pfet_01v8_lvt W=3.5 L=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* sampler at t0, never clocked, as the channel puts one on every other tap
+xs0 t0 vss q0 qb0 tapb0 vddl vddl vss tap_sample
+
 * loop
-xpfd clk_l t32 hold_n up dn vddl vss pfd
-xcp up dn nbias vctrl vbuf hold_n vdd vss cp
+xpfd tapb0 fb hold_n up dn vddl vss pfd
+xcp up dn vctrl vbuf hold_n vdd vss cp
 xota vctrl vbuf nbias vdd vss ota5t
 xbias vdd vddl vss nbias pbias bias_gen
-* loop filter, about 2 pF
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
 
 * wire estimates, about 0.1 fF per um of met1, dropped once the line is drawn
 cw_vctrl vctrl vss 30f
 cw_vcp vcp vss 30f
+cw_t0 t0 vss 2f
 cw_t1 t1 vss 2f
 cw_t2 t2 vss 2f
 cw_t3 t3 vss 2f
@@ -78,5 +87,6 @@ cw_t29 t29 vss 2f
 cw_t30 t30 vss 2f
 cw_t31 t31 vss 2f
 cw_t32 t32 vss 2f
+cw_tend tend vss 2f
 
 .ends dll
