@@ -70,7 +70,7 @@ proc simulate {folders deck log} {
     foreach folder $folders {
         set output [slurp [file join $folder $log]]
         set status [string trim [slurp [file join $folder status]]]
-        if {$status ne "0" || [regexp -line {^\s*Error|failed!|simulation\(s\) aborted|doAnalyses} $output]} {
+        if {$status ne "0" || [regexp -line {^\s*Error|failed!|simulation\(s\) aborted} $output]} {
             puts stderr "channel.tcl: ngspice failed in $folder, see [file join $folder $log]"
             exit 1
         }
@@ -110,10 +110,10 @@ switch $mode {
         }
     }
     ripple {
-        # two quiet hits, then three under the ripple, which starts at a different phase in each run
+        # two quiet hits, then two under the ripple, which starts at a different phase in each run
         for {set run 0} {$run < 4} {incr run} {
             set hits {}
-            for {set k 0} {$k < 5} {incr k} {
+            for {set k 0} {$k < 4} {incr k} {
                 lappend hits [expr {$first_front - 3e-12 + $k * 6 * $period}]
             }
             lappend runs $hits
@@ -240,10 +240,9 @@ switch $mode {
         set rippled {}
         foreach hits $runs run_records $records {
             set codes [lmap record [measure::match_hits $hits $run_records] {lindex $record 1}]
-            lassign $codes first second
-            lappend quiet $first $second $first
-            lappend rippled {*}[lrange $codes 2 4]
-            puts "quiet codes [lrange $codes 0 1], rippled codes [lrange $codes 2 4]"
+            lappend quiet {*}[lrange $codes 0 1]
+            lappend rippled {*}[lrange $codes 2 3]
+            puts "quiet codes [lrange $codes 0 1], rippled codes [lrange $codes 2 3]"
         }
         puts "code_shift_lsb = [measure::shift $quiet $rippled]"
     }

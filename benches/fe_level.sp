@@ -1,7 +1,7 @@
-fe_level level_up at both supply extremes and at nominal
+fe_level level_up at the supply extremes and at nominal
 
-* (vddl, vdd): a = 1.09/1.98, b = 1.21/1.62, c = 1.2/{vdd}
-.param vla=1.09 vha=1.98 vlb=1.21 vhb=1.62 vlc=1.2
+* (vddl, vdd): a = 1.05/1.98, b = 1.3/1.62, c = 1.2/{vdd}
+.param vla=1.05 vha=1.98 vlb=1.3 vhb=1.62 vlc=1.2
 
 vla vla_s 0 {vla}
 rla vla_s vddla 1
@@ -27,23 +27,20 @@ xa ina outa vdda vddla 0 level_up
 xb inb outb vddb vddlb 0 level_up
 xc inc outc vddc vddlc 0 level_up
 
-* each output drives one logic input, an inverter of kit devices
-xna 0 outa 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xpa vdda outa vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb 0 outb 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xpb vddb outb vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc 0 outc 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xpc vddc outc vddc vddc sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* each output feeds an adc_bridge of the logic, which loads it with wire only
+cw_outa outa 0 5f
+cw_outb outb 0 5f
+cw_outc outc 0 5f
 
 .control
 set num_threads=1
 save v(ina) v(inb) v(inc) v(outa) v(outb) v(outc) i(vha) i(vhb) i(vhc)
 tran 1p 10n 0 5p
 
-meas tran ra trig v(ina) val=0.545 rise=2 targ v(outa) val=0.99 rise=2
-meas tran fa trig v(ina) val=0.545 fall=2 targ v(outa) val=0.99 fall=2
-meas tran rb trig v(inb) val=0.605 rise=2 targ v(outb) val=0.81 rise=2
-meas tran fb trig v(inb) val=0.605 fall=2 targ v(outb) val=0.81 fall=2
+meas tran ra trig v(ina) val=0.525 rise=2 targ v(outa) val=0.99 rise=2
+meas tran fa trig v(ina) val=0.525 fall=2 targ v(outa) val=0.99 fall=2
+meas tran rb trig v(inb) val=0.65 rise=2 targ v(outb) val=0.81 rise=2
+meas tran fb trig v(inb) val=0.65 fall=2 targ v(outb) val=0.81 fall=2
 meas tran rc trig v(inc) val=0.6 rise=2 targ v(outc) val=0.9 rise=2
 meas tran fc trig v(inc) val=0.6 fall=2 targ v(outc) val=0.9 fall=2
 
@@ -65,10 +62,10 @@ let drb = rb * 1e12
 let dfb = fb * 1e12
 let drc = rc * 1e12
 let dfc = fc * 1e12
-echo "delay_rise_109_198_ps = $&dra"
-echo "delay_fall_109_198_ps = $&dfa"
-echo "delay_rise_121_162_ps = $&drb"
-echo "delay_fall_121_162_ps = $&dfb"
+echo "delay_rise_105_198_ps = $&dra"
+echo "delay_fall_105_198_ps = $&dfa"
+echo "delay_rise_130_162_ps = $&drb"
+echo "delay_fall_130_162_ps = $&dfb"
 echo "delay_rise_ps = $&drc"
 echo "delay_fall_ps = $&dfc"
 

@@ -159,10 +159,10 @@ repeat 9
   alter vc dc = $middle
   tran 1p 8n 0 10p
   let half = v(vddl)[5] / 2
-  meas tran start when v(clk_l)=$&half rise=1
+  meas tran start when v(clk_l)=$&half fall=1
   let probe = start + 6.25e-9
   meas tran level find v(t32) at=$&probe
-  if level > half
+  if level < half
     set high = $middle
   else
     set low = $middle
@@ -176,7 +176,7 @@ set lock = "$&lock"
 alter vc dc = $lock
 tran 1p 9n 0 5p
 let half = v(vddl)[5] / 2
-meas tran tap0 when v(clk_l)=$&half rise=1
+meas tran tap0 when v(clk_l)=$&half fall=1
 meas tran tap1 when v(t1)=$&half cross=1
 meas tran tap2 when v(t2)=$&half cross=1
 meas tran tap3 when v(t3)=$&half cross=1

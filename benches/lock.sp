@@ -77,7 +77,8 @@ set num_threads=1
 save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n
 
 * A cycle starts at each rising clock edge from 300 ns on. The run is checked every 25 ns and
-* stops once the last 16 cycles are inside 0.5 % and the last 12 agree within 0.03 %.
+* stops once the last 12 cycles agree within 0.03 %, inside the 0.5 % band or not; it is locked
+* if the last 16 cycles are inside the band.
 let period = 6.25n
 let first = 300n
 let stop_at = 2u
@@ -138,13 +139,13 @@ dowhile finished = 0
     end
     let k = k + 1
   end
-  if cycles - lock_cycle > 16
+  if cycles > 40
     if high - low < 0.03
-      let settled = 1
+      let finished = 1
+      if cycles - lock_cycle > 16
+        let settled = 1
+      end
     end
-  end
-  if settled = 1
-    let finished = 1
   end
   if now > stop_at - period
     let finished = 1

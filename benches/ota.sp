@@ -12,7 +12,7 @@ vrst rst_n 0 {vdd}
 
 xota vctrl vbuf nbias vdd vss ota5t
 xbias vdd vddl vss nbias pbias bias_gen
-xcp up dn nbias vctrl vbuf rst_n vdd vss cp
+xcp up dn vctrl vbuf rst_n vdd vss cp
 xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 cw_vbuf vbuf vss 20f
 

@@ -40,6 +40,9 @@ xlogic clk rst_n tapb8_h tapb16_h tapb24_h done_h busy_h @FLAGS@ @FINE@ cnt_r_h1
 .control
 set num_threads=1
 save v(valid) v(missed) v(xdut.vddl_cnv) v(xdut.vddl_dll) i(vsupply) i(vlogic) i(vref)
+* gmin and source stepping never converge on this circuit and cost minutes, so the operating
+* point comes straight from a transient with the sources held
+optran 0 0 0 100n 10u 0
 tran 2p @TSTOP@ 0 @MAXSTEP@
 meas tran supply_avg avg i(vsupply) from=@FROM@ to=@TO@
 meas tran logic_avg avg i(vlogic) from=@FROM@ to=@TO@
@@ -53,24 +56,16 @@ echo "total_mw = $&power_mw"
 echo "logic_mw = $&logic_mw"
 echo "core_mw = $&core_mw"
 echo "vddl_cnv_droop_mv = $&droop_cnv"
+* valid codes counted as rising edges of valid in the window, misses as missed high with valid
 let vh = @VDD@ / 2
-let k = 0
-let valids = 0
-let misses = 0
-let from = @FROM@
-dowhile k < 8
-  meas tran valid_at when v(valid)=$&vh rise=1 td=$&from
-  if valid_at > from
-    let valids = valids + 1
-    meas tran missed_at find v(missed) at=$&valid_at
-    if missed_at > vh
-      let misses = misses + 1
-    end
-    let from = valid_at + 1n
-  end
-  let k = k + 1
-end
-echo "valid_count = $&valids"
-echo "missed_count = $&misses"
+let inside = (time ge @FROM@) * (time le @TO@ + 25n)
+let high = (v(valid) gt vh) * inside
+let points = length(high)
+let rises = high[1,points-1] * (1 - high[0,points-2])
+let valid_count = mean(rises) * (points - 1)
+let misses = high * (v(missed) gt vh)
+let missed_count = vecmax(misses)
+echo "valid_count = $&valid_count"
+echo "missed_count = $&missed_count"
 .endc
 .end

@@ -2,9 +2,10 @@ seam: line, samplers and edge_select, hits either side of two tap transitions
 
 .param vddl_level={1.2 * ref_scale}
 * vctrl for a 195.3 ps stage with these tap loads
-.param vctrl_lock=0.9510
-* rising wave at t0 in the first period, and the delay from the hit to the sampling instant
-.param t_wave=0.9n stage=195.3p aperture=100p tclk=6.25n
+.param vctrl_lock=0.9514
+* rising wave at t0 in the first period; a hit at t(k) - aperture meets the decision point of sampler k
+.param t_wave=0.9n stage=195.3p tclk=6.25n
+.param aperture_even=297p aperture_odd=205p
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -134,36 +135,38 @@ cw_pfd32 pfd32 vss 2f
 
 * hits through 50 ohm with 50 ps edges
 vhit hit_src 0 pwl(
-+ 0 0 {t_wave + 1*tclk + 12*stage - aperture + -120p} 0 {t_wave + 1*tclk + 12*stage - aperture + -120p + 50p} {vdd} {t_wave + 1*tclk + 12*stage - aperture + -120p + 3050p} {vdd}
-+ {t_wave + 1*tclk + 12*stage - aperture + -120p + 3100p} 0 {t_wave + 2*tclk + 29*stage - aperture + -120p} 0 {t_wave + 2*tclk + 29*stage - aperture + -120p + 50p} {vdd} {t_wave + 2*tclk + 29*stage - aperture + -120p + 3050p} {vdd}
-+ {t_wave + 2*tclk + 29*stage - aperture + -120p + 3100p} 0 {t_wave + 4*tclk + 12*stage - aperture + -60p} 0 {t_wave + 4*tclk + 12*stage - aperture + -60p + 50p} {vdd} {t_wave + 4*tclk + 12*stage - aperture + -60p + 3050p} {vdd}
-+ {t_wave + 4*tclk + 12*stage - aperture + -60p + 3100p} 0 {t_wave + 5*tclk + 29*stage - aperture + -60p} 0 {t_wave + 5*tclk + 29*stage - aperture + -60p + 50p} {vdd} {t_wave + 5*tclk + 29*stage - aperture + -60p + 3050p} {vdd}
-+ {t_wave + 5*tclk + 29*stage - aperture + -60p + 3100p} 0 {t_wave + 7*tclk + 12*stage - aperture + 0p} 0 {t_wave + 7*tclk + 12*stage - aperture + 0p + 50p} {vdd} {t_wave + 7*tclk + 12*stage - aperture + 0p + 3050p} {vdd}
-+ {t_wave + 7*tclk + 12*stage - aperture + 0p + 3100p} 0 {t_wave + 8*tclk + 29*stage - aperture + 0p} 0 {t_wave + 8*tclk + 29*stage - aperture + 0p + 50p} {vdd} {t_wave + 8*tclk + 29*stage - aperture + 0p + 3050p} {vdd}
-+ {t_wave + 8*tclk + 29*stage - aperture + 0p + 3100p} 0 {t_wave + 10*tclk + 12*stage - aperture + 60p} 0 {t_wave + 10*tclk + 12*stage - aperture + 60p + 50p} {vdd} {t_wave + 10*tclk + 12*stage - aperture + 60p + 3050p} {vdd}
-+ {t_wave + 10*tclk + 12*stage - aperture + 60p + 3100p} 0 {t_wave + 11*tclk + 29*stage - aperture + 60p} 0 {t_wave + 11*tclk + 29*stage - aperture + 60p + 50p} {vdd} {t_wave + 11*tclk + 29*stage - aperture + 60p + 3050p} {vdd}
-+ {t_wave + 11*tclk + 29*stage - aperture + 60p + 3100p} 0 {t_wave + 13*tclk + 12*stage - aperture + 120p} 0 {t_wave + 13*tclk + 12*stage - aperture + 120p + 50p} {vdd} {t_wave + 13*tclk + 12*stage - aperture + 120p + 3050p} {vdd}
-+ {t_wave + 13*tclk + 12*stage - aperture + 120p + 3100p} 0 {t_wave + 14*tclk + 29*stage - aperture + 120p} 0 {t_wave + 14*tclk + 29*stage - aperture + 120p + 50p} {vdd} {t_wave + 14*tclk + 29*stage - aperture + 120p + 3050p} {vdd}
-+ {t_wave + 14*tclk + 29*stage - aperture + 120p + 3100p} 0 {101.38n} 0 {101.38n + 50p} {vdd} {101.38n + 3550p} {vdd}
-+ {101.38n + 3600p} 0 {t_wave + 17*tclk + 7*stage - aperture + -97p} 0 {t_wave + 17*tclk + 7*stage - aperture + -97p + 50p} {vdd} {t_wave + 17*tclk + 7*stage - aperture + -97p + 3050p} {vdd}
-+ {t_wave + 17*tclk + 7*stage - aperture + -97p + 3100p} 0
++ 0 0 {t_wave + 1*tclk + 17*stage - aperture_odd + -97p} 0 {t_wave + 1*tclk + 17*stage - aperture_odd + -97p + 50p} {vdd} {t_wave + 1*tclk + 17*stage - aperture_odd + -97p + 3050p} {vdd}
++ {t_wave + 1*tclk + 17*stage - aperture_odd + -97p + 3100p} 0 {t_wave + 3*tclk + 10*stage - aperture_even + -10p} 0 {t_wave + 3*tclk + 10*stage - aperture_even + -10p + 50p} {vdd} {t_wave + 3*tclk + 10*stage - aperture_even + -10p + 3050p} {vdd}
++ {t_wave + 3*tclk + 10*stage - aperture_even + -10p + 3100p} 0 {t_wave + 4*tclk + 27*stage - aperture_odd + -10p} 0 {t_wave + 4*tclk + 27*stage - aperture_odd + -10p + 50p} {vdd} {t_wave + 4*tclk + 27*stage - aperture_odd + -10p + 3050p} {vdd}
++ {t_wave + 4*tclk + 27*stage - aperture_odd + -10p + 3100p} 0 {t_wave + 6*tclk + 10*stage - aperture_even + -3p} 0 {t_wave + 6*tclk + 10*stage - aperture_even + -3p + 50p} {vdd} {t_wave + 6*tclk + 10*stage - aperture_even + -3p + 3050p} {vdd}
++ {t_wave + 6*tclk + 10*stage - aperture_even + -3p + 3100p} 0 {t_wave + 7*tclk + 27*stage - aperture_odd + -3p} 0 {t_wave + 7*tclk + 27*stage - aperture_odd + -3p + 50p} {vdd} {t_wave + 7*tclk + 27*stage - aperture_odd + -3p + 3050p} {vdd}
++ {t_wave + 7*tclk + 27*stage - aperture_odd + -3p + 3100p} 0 {t_wave + 9*tclk + 10*stage - aperture_even + 0p} 0 {t_wave + 9*tclk + 10*stage - aperture_even + 0p + 50p} {vdd} {t_wave + 9*tclk + 10*stage - aperture_even + 0p + 3050p} {vdd}
++ {t_wave + 9*tclk + 10*stage - aperture_even + 0p + 3100p} 0 {t_wave + 10*tclk + 27*stage - aperture_odd + 0p} 0 {t_wave + 10*tclk + 27*stage - aperture_odd + 0p + 50p} {vdd} {t_wave + 10*tclk + 27*stage - aperture_odd + 0p + 3050p} {vdd}
++ {t_wave + 10*tclk + 27*stage - aperture_odd + 0p + 3100p} 0 {t_wave + 12*tclk + 10*stage - aperture_even + 3p} 0 {t_wave + 12*tclk + 10*stage - aperture_even + 3p + 50p} {vdd} {t_wave + 12*tclk + 10*stage - aperture_even + 3p + 3050p} {vdd}
++ {t_wave + 12*tclk + 10*stage - aperture_even + 3p + 3100p} 0 {t_wave + 13*tclk + 27*stage - aperture_odd + 3p} 0 {t_wave + 13*tclk + 27*stage - aperture_odd + 3p + 50p} {vdd} {t_wave + 13*tclk + 27*stage - aperture_odd + 3p + 3050p} {vdd}
++ {t_wave + 13*tclk + 27*stage - aperture_odd + 3p + 3100p} 0 {t_wave + 15*tclk + 10*stage - aperture_even + 10p} 0 {t_wave + 15*tclk + 10*stage - aperture_even + 10p + 50p} {vdd} {t_wave + 15*tclk + 10*stage - aperture_even + 10p + 3050p} {vdd}
++ {t_wave + 15*tclk + 10*stage - aperture_even + 10p + 3100p} 0 {t_wave + 16*tclk + 27*stage - aperture_odd + 10p} 0 {t_wave + 16*tclk + 27*stage - aperture_odd + 10p + 50p} {vdd} {t_wave + 16*tclk + 27*stage - aperture_odd + 10p + 3050p} {vdd}
++ {t_wave + 16*tclk + 27*stage - aperture_odd + 10p + 3100p} 0 {112.88n} 0 {112.88n + 50p} {vdd} {112.88n + 3550p} {vdd}
++ {112.88n + 3600p} 0 {t_wave + 19*tclk + 7*stage - aperture_odd + -97p} 0 {t_wave + 19*tclk + 7*stage - aperture_odd + -97p + 50p} {vdd} {t_wave + 19*tclk + 7*stage - aperture_odd + -97p + 3050p} {vdd}
++ {t_wave + 19*tclk + 7*stage - aperture_odd + -97p + 3100p} 0
 + )
 rhit hit_src hit 50
 xhb hit hit_l vdd vddl_cnv vss hit_buf
-* rearm 7.8 ns after each accepted hit, through a driver as in ta_ctrl
+* rearm 7.4 ns after each accepted hit, through a driver as in ta_ctrl
 vrearm rearm_src 0 pwl(
 + 0 {vddl_level}
-+ {t_wave + 1*tclk + 12*stage - aperture + -120p + 7.8n} {vddl_level} {t_wave + 1*tclk + 12*stage - aperture + -120p + 7.85n} 0 {t_wave + 1*tclk + 12*stage - aperture + -120p + 8.8n} 0 {t_wave + 1*tclk + 12*stage - aperture + -120p + 8.85n} {vddl_level}
-+ {t_wave + 2*tclk + 29*stage - aperture + -120p + 7.8n} {vddl_level} {t_wave + 2*tclk + 29*stage - aperture + -120p + 7.85n} 0 {t_wave + 2*tclk + 29*stage - aperture + -120p + 8.8n} 0 {t_wave + 2*tclk + 29*stage - aperture + -120p + 8.85n} {vddl_level}
-+ {t_wave + 4*tclk + 12*stage - aperture + -60p + 7.8n} {vddl_level} {t_wave + 4*tclk + 12*stage - aperture + -60p + 7.85n} 0 {t_wave + 4*tclk + 12*stage - aperture + -60p + 8.8n} 0 {t_wave + 4*tclk + 12*stage - aperture + -60p + 8.85n} {vddl_level}
-+ {t_wave + 5*tclk + 29*stage - aperture + -60p + 7.8n} {vddl_level} {t_wave + 5*tclk + 29*stage - aperture + -60p + 7.85n} 0 {t_wave + 5*tclk + 29*stage - aperture + -60p + 8.8n} 0 {t_wave + 5*tclk + 29*stage - aperture + -60p + 8.85n} {vddl_level}
-+ {t_wave + 7*tclk + 12*stage - aperture + 0p + 7.8n} {vddl_level} {t_wave + 7*tclk + 12*stage - aperture + 0p + 7.85n} 0 {t_wave + 7*tclk + 12*stage - aperture + 0p + 8.8n} 0 {t_wave + 7*tclk + 12*stage - aperture + 0p + 8.85n} {vddl_level}
-+ {t_wave + 8*tclk + 29*stage - aperture + 0p + 7.8n} {vddl_level} {t_wave + 8*tclk + 29*stage - aperture + 0p + 7.85n} 0 {t_wave + 8*tclk + 29*stage - aperture + 0p + 8.8n} 0 {t_wave + 8*tclk + 29*stage - aperture + 0p + 8.85n} {vddl_level}
-+ {t_wave + 10*tclk + 12*stage - aperture + 60p + 7.8n} {vddl_level} {t_wave + 10*tclk + 12*stage - aperture + 60p + 7.85n} 0 {t_wave + 10*tclk + 12*stage - aperture + 60p + 8.8n} 0 {t_wave + 10*tclk + 12*stage - aperture + 60p + 8.85n} {vddl_level}
-+ {t_wave + 11*tclk + 29*stage - aperture + 60p + 7.8n} {vddl_level} {t_wave + 11*tclk + 29*stage - aperture + 60p + 7.85n} 0 {t_wave + 11*tclk + 29*stage - aperture + 60p + 8.8n} 0 {t_wave + 11*tclk + 29*stage - aperture + 60p + 8.85n} {vddl_level}
-+ {t_wave + 13*tclk + 12*stage - aperture + 120p + 7.8n} {vddl_level} {t_wave + 13*tclk + 12*stage - aperture + 120p + 7.85n} 0 {t_wave + 13*tclk + 12*stage - aperture + 120p + 8.8n} 0 {t_wave + 13*tclk + 12*stage - aperture + 120p + 8.85n} {vddl_level}
-+ {t_wave + 14*tclk + 29*stage - aperture + 120p + 7.8n} {vddl_level} {t_wave + 14*tclk + 29*stage - aperture + 120p + 7.85n} 0 {t_wave + 14*tclk + 29*stage - aperture + 120p + 8.8n} 0 {t_wave + 14*tclk + 29*stage - aperture + 120p + 8.85n} {vddl_level}
-+ {t_wave + 17*tclk + 7*stage - aperture + -97p + 7.8n} {vddl_level} {t_wave + 17*tclk + 7*stage - aperture + -97p + 7.85n} 0 {t_wave + 17*tclk + 7*stage - aperture + -97p + 8.8n} 0 {t_wave + 17*tclk + 7*stage - aperture + -97p + 8.85n} {vddl_level}
++ {t_wave + 1*tclk + 17*stage - aperture_odd + -97p + 7.4n} {vddl_level} {t_wave + 1*tclk + 17*stage - aperture_odd + -97p + 7.45n} 0 {t_wave + 1*tclk + 17*stage - aperture_odd + -97p + 8.4n} 0 {t_wave + 1*tclk + 17*stage - aperture_odd + -97p + 8.45n} {vddl_level}
++ {t_wave + 3*tclk + 10*stage - aperture_even + -10p + 7.4n} {vddl_level} {t_wave + 3*tclk + 10*stage - aperture_even + -10p + 7.45n} 0 {t_wave + 3*tclk + 10*stage - aperture_even + -10p + 8.4n} 0 {t_wave + 3*tclk + 10*stage - aperture_even + -10p + 8.45n} {vddl_level}
++ {t_wave + 4*tclk + 27*stage - aperture_odd + -10p + 7.4n} {vddl_level} {t_wave + 4*tclk + 27*stage - aperture_odd + -10p + 7.45n} 0 {t_wave + 4*tclk + 27*stage - aperture_odd + -10p + 8.4n} 0 {t_wave + 4*tclk + 27*stage - aperture_odd + -10p + 8.45n} {vddl_level}
++ {t_wave + 6*tclk + 10*stage - aperture_even + -3p + 7.4n} {vddl_level} {t_wave + 6*tclk + 10*stage - aperture_even + -3p + 7.45n} 0 {t_wave + 6*tclk + 10*stage - aperture_even + -3p + 8.4n} 0 {t_wave + 6*tclk + 10*stage - aperture_even + -3p + 8.45n} {vddl_level}
++ {t_wave + 7*tclk + 27*stage - aperture_odd + -3p + 7.4n} {vddl_level} {t_wave + 7*tclk + 27*stage - aperture_odd + -3p + 7.45n} 0 {t_wave + 7*tclk + 27*stage - aperture_odd + -3p + 8.4n} 0 {t_wave + 7*tclk + 27*stage - aperture_odd + -3p + 8.45n} {vddl_level}
++ {t_wave + 9*tclk + 10*stage - aperture_even + 0p + 7.4n} {vddl_level} {t_wave + 9*tclk + 10*stage - aperture_even + 0p + 7.45n} 0 {t_wave + 9*tclk + 10*stage - aperture_even + 0p + 8.4n} 0 {t_wave + 9*tclk + 10*stage - aperture_even + 0p + 8.45n} {vddl_level}
++ {t_wave + 10*tclk + 27*stage - aperture_odd + 0p + 7.4n} {vddl_level} {t_wave + 10*tclk + 27*stage - aperture_odd + 0p + 7.45n} 0 {t_wave + 10*tclk + 27*stage - aperture_odd + 0p + 8.4n} 0 {t_wave + 10*tclk + 27*stage - aperture_odd + 0p + 8.45n} {vddl_level}
++ {t_wave + 12*tclk + 10*stage - aperture_even + 3p + 7.4n} {vddl_level} {t_wave + 12*tclk + 10*stage - aperture_even + 3p + 7.45n} 0 {t_wave + 12*tclk + 10*stage - aperture_even + 3p + 8.4n} 0 {t_wave + 12*tclk + 10*stage - aperture_even + 3p + 8.45n} {vddl_level}
++ {t_wave + 13*tclk + 27*stage - aperture_odd + 3p + 7.4n} {vddl_level} {t_wave + 13*tclk + 27*stage - aperture_odd + 3p + 7.45n} 0 {t_wave + 13*tclk + 27*stage - aperture_odd + 3p + 8.4n} 0 {t_wave + 13*tclk + 27*stage - aperture_odd + 3p + 8.45n} {vddl_level}
++ {t_wave + 15*tclk + 10*stage - aperture_even + 10p + 7.4n} {vddl_level} {t_wave + 15*tclk + 10*stage - aperture_even + 10p + 7.45n} 0 {t_wave + 15*tclk + 10*stage - aperture_even + 10p + 8.4n} 0 {t_wave + 15*tclk + 10*stage - aperture_even + 10p + 8.45n} {vddl_level}
++ {t_wave + 16*tclk + 27*stage - aperture_odd + 10p + 7.4n} {vddl_level} {t_wave + 16*tclk + 27*stage - aperture_odd + 10p + 7.45n} 0 {t_wave + 16*tclk + 27*stage - aperture_odd + 10p + 8.4n} 0 {t_wave + 16*tclk + 27*stage - aperture_odd + 10p + 8.45n} {vddl_level}
++ {t_wave + 19*tclk + 7*stage - aperture_odd + -97p + 7.4n} {vddl_level} {t_wave + 19*tclk + 7*stage - aperture_odd + -97p + 7.45n} 0 {t_wave + 19*tclk + 7*stage - aperture_odd + -97p + 8.4n} 0 {t_wave + 19*tclk + 7*stage - aperture_odd + -97p + 8.45n} {vddl_level}
 + )
 rrearm rearm_src rearm_in 50
 xrp rearm rearm_in vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -234,7 +237,7 @@ cw_busy_h busy_h vss 5f
 set num_threads=1
 option klu
 save hit start stop sclk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 flag12 flag13 flag14 flag15 flag16 flag17 flag18 flag19 flag20 flag21 flag22 flag23 flag24 flag25 flag26 flag27 flag28 flag29 flag30 flag31 flag32
-tran 1p 118.32n 0 20p
+tran 1p 128.32n 0 20p
 
 * line check
 meas tran tw when v(t0)=0.6 rise=1
@@ -244,11 +247,12 @@ let wave_shift_ps = (tw - 0.9n) * 1e12
 echo "stage_ps = $&stage_ps"
 echo "wave_shift_ps = $&wave_shift_ps"
 
-* plan: tap and offset from the tap's seam of each hit, accepted or not
-compose plan_tap values 12 29 12 29 12 29 12 29 12 29 0 7
-compose plan_off values 880 880 940 940 1000 1000 1060 1060 1120 1120 1000 903
-compose plan_take values 1 1 1 1 1 1 1 1 1 1 0 1
+* plan of each hit: tap, offset from the seam plus 1000 (compose reads a minus sign as a subtraction), accepted
+compose plan_tap values 17 10 27 10 27 10 27 10 27 10 27 0 7
+compose plan_off values 903 990 990 997 997 1000 1000 1003 1003 1010 1010 1000 903
+compose plan_take values 1 1 1 1 1 1 1 1 1 1 1 0 1
 let single = 0
+let shift_max = 0
 let starts = 0
 let ignored = 0
 let sum_err = 0
@@ -259,10 +263,11 @@ let even_max = -1
 let even_min = 1
 let odd_max = -1
 let odd_min = 1
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12
   let r = $i + 1
   let take = plan_take[$i]
   let off = plan_off[$i] - 1000
+  let tp = plan_tap[$i]
   meas tran th when v(hit)=0.9 rise=$&r
   let t_to = th + 7n
   let tstart = 0
@@ -300,6 +305,14 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11
       else
         meas tran t_tap when v(t$sn)=0.6 fall=1 from=$&th
       end
+      let t_early = th - 6.25n
+      if s % 2 = 0
+        meas tran t_prev when v(t$sn)=0.6 rise=1 from=$&t_early
+      else
+        meas tran t_prev when v(t$sn)=0.6 fall=1 from=$&t_early
+      end
+      let shift = (t_tap - t_prev - 6.25n) * 1e12
+      let shift_max = max(shift_max, abs(shift))
       let residue = (tstop - tstart) * 1e12
       let err = residue - (t_tap - th) * 1e12
       let latency = (tstop - t_tap) * 1e12
@@ -326,9 +339,9 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11
         let odd_max = max(odd_max, latency)
         let odd_min = min(odd_min, latency)
       end
-      echo "hit $&r: tap $&plan_tap[$i] $&off ps, flag $&j, residue $&residue ps, error $&err ps, stop latency $&latency ps from t$sn"
+      echo "hit $&r: tap $&tp $&off ps, flag $&j, residue $&residue ps, error $&err ps, stop latency $&latency ps from t$sn, line shift $&shift ps"
     else
-      echo "hit $&r: tap $&plan_tap[$i] $&off ps, $&count flags, start $&tstart stop $&tstop"
+      echo "hit $&r: tap $&tp $&off ps, $&count flags, start $&tstart stop $&tstop"
     end
   end
 end
@@ -341,6 +354,7 @@ echo "residue_error_ps = $&residue_error_ps"
 echo "stop_latency_even_ps = $&even_min $&even_max"
 echo "stop_latency_odd_ps = $&odd_min $&odd_max"
 echo "seam_skew_ps = $&seam_skew_ps"
+echo "line_shift_ps = $&shift_max"
 echo "single_flag_hits = $&single"
 echo "accepted_hits = $&starts"
 echo "ignored_hits = $&ignored"

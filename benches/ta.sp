@@ -3,10 +3,10 @@
 .param vin=1.2
 .param tfirst=10n
 .param period=25n
-.param r1=400p
-.param r2=450p
-.param r3=520p
-.param r4=580p
+.param r1=730p
+.param r2=780p
+.param r3=850p
+.param r4=910p
 
 * supplies through the package
 vsup vdd_src 0 {vdd}
@@ -149,7 +149,7 @@ let vh = 0.5 * v(vddl)[0]
 let ent = integ(v(xcore.en) / v(vddl))
 let nconv = 8
 let tfirst = 10n
-let period = 13n
+let period = 25n
 let failures = 0
 
 * idle after the operating point and the clear pulse
@@ -175,7 +175,7 @@ let stn = 0
 let c = 0
 while c lt nconv
   let t0 = tfirst + c * period - 1n
-  let t1 = t0 + 12n
+  let t1 = t0 + 20n
 
   * residue at the core inputs
   let ta = -1

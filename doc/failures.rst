@@ -118,3 +118,48 @@ Lock time reported for a loop that had not locked
 At slow_cold the lock deck printed the end of its last cycle outside 0.5 % as the lock time,
 although the run ended unlocked. The deck now prints no lock time when its last cycle is outside
 the band, so the row cannot pass on an unlocked run.
+
+Enable pulses lost in the time amplifier
+----------------------------------------
+
+The first split ta_core drove en and en_b from a pass-transistor XOR and three inverters on the
+1.2 V rail, and each enable drove 24 line switches. Standard-Vt PMOS give about 50 uA/um there, so
+every stage of the chain took 100 to 150 ps and pulses under about 300 ps were lost: the first
+of eight conversions in the ta bench finished and the line barely moved. The ring taps are now
+read onto a static XOR and split into en and en_b on vdd, where the same devices are about three
+times as fast. The first stage after the 1.2 V read has a weak PMOS so that a 1.2 V high turns
+it off. Every pass now reaches the line (ta bench at tt, eight conversions).
+
+Gated rails instead of per-stage switches
+-----------------------------------------
+
+One switch on a shared ground and one on a shared supply of the line would have left the enable
+with two gates to drive. The shared rails held about 50 fF of source junction, and a stage kept
+switching into that charge with the enable off, so the front ran on at about 165 ps a stage. The
+line keeps one switch pair in each stage.
+
+Passes alternating by 110 ps
+----------------------------
+
+Ring A is read one stage later than ring B, so at every pass the two tap chains carry opposite
+edges. Any rise and fall mismatch in the chains shows as passes that alternate in width, and
+with standard-Vt PMOS on 1.2 V the passes of a 400 ps residue alternated between 140 and 366 ps,
+below what the enable can carry. Balanced PMOS and NMOS ratios in the enable chain and its move
+to vdd bring the enable pulses to 227 to 287 ps for the same residue. Ring B also ran 18 ps a
+half-period slower than ring A, because only ring B carried the pass clock; ring A now carries an
+equal dummy load.
+
+Idle latch set again between conversions
+----------------------------------------
+
+The eighth pass left the first counter stage's master high, and the reset between conversions
+cleared the slave only, so the idle set stack still conducted and the next conversion stopped at
+once with done 0.8 ns after start. The master is now cleared with the slave, and the keeper that
+restores idle_b is 1 um wide, where a 0.42/1 um keeper needed about 3 ns.
+
+Rearm as a runt
+---------------
+
+rearm was the AND of two slow RC edges, and the NAND that formed it never went below 0.48 V, so
+rearm reached 0.45 V and the front end was never released. Both RC edges are now squared by two
+inverters before the gate, and rearm is a 1.3 ns pulse ending about 10.7 ns after start.

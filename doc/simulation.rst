@@ -1,72 +1,95 @@
 Simulation
 ==========
 
-Every bench runs in ngspice 45 on one thread, with the kit's combined models, junction areas
-from the xschem device templates and the wire estimates of spice/dll.spice and
-spice/figdal.spice. Decks that hold XSPICE bridges set ``xtrtol=7``, because ngspice would
-otherwise cut the truncation tolerance to 1 for the whole circuit, and use the KLU solver, which
-was 3.1 times faster than the default solver on the channel (237 s against 76 s for the same
-20 ns). Seeds are fixed by signoff.
+Every bench runs in ngspice 45 on one thread, with the kit's combined models, junction areas from
+the xschem device templates and the wire estimates of spice/dll.spice and spice/figdal.spice.
+Decks that hold XSPICE bridges set ``xtrtol=7``, because ngspice would otherwise cut the
+truncation tolerance to 1 for the whole circuit, and use the KLU solver. Seeds are fixed by
+signoff.
+
+Operating point
+---------------
+
+On the whole channel, gmin stepping and source stepping both fail after several minutes and
+ngspice falls back to a transient operating point. The channel and power decks therefore call
+``optran 0 0 0 100n 10u 0`` and go straight to the transient operating point, which took about
+40 s of the 57 s of a 12 ns test run, against about 6 minutes before. Every latch then starts
+from whatever that transient leaves, and the logic's clear returns the front end and the time
+amplifier to idle in the first two clock cycles. The lock deck starts from a supply ramp and
+needs no such option.
+
+The DLL starts at the lock run's vctrl, but the pfd sees its first reference edge with no
+feedback edge before it, so the loop takes a kick of about 20 mV on vctrl in the first cycle.
+The sweep runs print vctrl_drift_mv over the run.
 
 Cost of a run
 -------------
 
-The kit's BSIM4 models cost about 4 us per transistor and Newton iteration in the line alone and
-about 6 us in the whole channel, with 4 to 5 iterations per time point. That is about ten times
-the figure the plan was budgeted with, so the whole-channel runs exceed the plan's 10 core-minutes
-each and the sign-off run exceeds its 200 core-minutes.
+The kit's BSIM4 models cost about 1.3 ms of one core per MOSFET and simulated nanosecond at a
+20 ps step limit, whatever the device is doing. The times below were measured with three to six
+other ngspice runs on the 8-core machine, which makes a run about 1.5 to 2 times slower than
+alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Devices
+     - MOSFETs
      - Simulated time
      - Step limit
-     - One core, tt
+     - Measured
    * - lock
-     - about 300 transistors, with three level_up and the logic in Icarus
-     - 1.2 us
+     - 707 (DLL, reg12, clk_buf, 33 tap_sample, 3 level_up), logic in Icarus
+     - until the last 12 cycles agree within 0.03 %, at most 2 us (0.73 us at tt, 1.45 us at
+       slow)
      - 20 ps
-     - 443 s without the logic, about 480 s with it
+     - 391 s wall at tt inside the sweep bench; about 25 minutes at slow_cold, where the old stop
+       rule ran to 2 us
    * - ota
-     - 8 transistors, ac
+     - 8, ac
      - ac sweep
      - none
      - 2 s
-   * - line_mc, each sample
-     - about 200 transistors
-     - ten 8 ns runs of a bisection, one 9 ns run at 5 ps
+   * - line_mc, each of 10 samples
+     - about 200 (line and the old tap loads)
+     - nine 8 ns runs of a bisection, one 9 ns run at 5 ps
      - 10 ps and 5 ps
      - about 45 s
    * - ta
-     - 449 transistors in ta_core, 25 level_up loads
-     - 30 ns
-     - 5 ps
-     - 137 s
+     - 415 in ta_core and ta_ctrl, with reg12, ota5t, idac4 and 25 level_up
+     - 216 ns, eight conversions 25 ns apart
+     - 20 ps
+     - 70 to 87 s
    * - sweep, after its lock run
-     - about 2,240 transistors, the logic in Icarus
-     - 60 ns to settle, 16 hits 31.65 ns apart, 562 ns in all
-     - 5 ps
-     - not finished: about 12 s of ngspice per simulated ns under an eight-run load, so about
-       110 minutes, over the bench limit
+     - about 2,030, the logic in Icarus
+     - four runs of four hits each, about 157 ns a run
+     - 20 ps
+     - 560 s wall for the four parallel runs at tt (before the transient operating point, whose
+       saving is about 5 minutes a run)
    * - ripple, after its lock run
-     - about 2,240 transistors, the logic in Icarus
-     - 60 ns to settle, 16 hits 37.5 ns apart, 646 ns in all
-     - 5 ps
-     - not finished, as the sweep
+     - about 2,030, the logic in Icarus
+     - four runs of four hits 37.5 ns apart, about 166 ns a run
+     - 20 ps
+     - not measured alone yet
+   * - power, after its lock run
+     - about 7,700, the logic as about 5,700 kit-cell transistors
+     - 233 ns, eight hits 25 ns apart
+     - 20 ps
+     - not finished yet; about 40 minutes of one core expected
 
-The whole ``make test`` took 4,163 s of wall time on an 8-core machine (commit 883a119), most of
-it the eight sweep and ripple runs, which all reached the 60-minute limit of their bench. The
-limit of those two benches is now 18 minutes, so that a 2-core machine stays inside CI's 120
-minutes; that setting has not been through a whole ``make test`` yet.
+Budget
+------
+
+The plan budgets 1,700 MOSFETs for a whole-channel run, a lock run of at most 3 core-minutes, a
+whole-channel bench of at most 25 core-minutes and the sign-off run at 320 core-minutes. The
+channel has about 2,030 MOSFETs, the lock run with the real samplers costs 6 to 8 minutes under
+load (about 3.5 with a stand-in of the samplers' input devices), and each sweep or ripple bench
+costs its lock run plus four runs of about 10 minutes. The sign-off run therefore exceeds 320
+core-minutes, and signoff/pending lists both budgets.
 
 Step limit
 ----------
 
-The lock run limits steps to 20 ps. A shortened lock run of 300 ns from vctrl = 1.0 V gave a delay
-error of +0.262 % at 20 ps and +0.307 % at 5 ps, a difference of 0.045 % (2.8 ps on the line).
-The channel runs limit steps to 5 ps under error control. ``make step-check`` compares one hit at
-1 ps with the same hit at 5 ps, on the netlists of the last typical sweep. It was started once
-and stopped unfinished to free the machine for the CI run, so no result is recorded, and
-signoff/pending lists it. The debugging runs of single hits used a 10 ps limit.
+At tt a 20 ps limit gave the same code as 5 ps and 10 ps on the first circuit. ``make
+step-check`` runs the whole typical sweep at 5 ps and one hit at 20 ps against 2 ps (gear with
+reltol=1e-4) on the files of the last typical sweep. It has not been run on this design yet.

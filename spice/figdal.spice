@@ -47,6 +47,11 @@ xsample30 t30 sclk qn30 qbn30 tapb30 vddl_dll vddl_cnv vss tap_sample
 xsample31 t31 sclk qbn31 qn31 tapb31 vddl_dll vddl_cnv vss tap_sample
 xsample32 t32 sclk qn32 qbn32 tapb32 vddl_dll vddl_cnv vss tap_sample
 
+* tapb0 carries the stop-gate input that edge_select puts on every other tapb, so the pfd
+* sees equal loads on ref and fb
+xload0p tapb0_load tapb0 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload0n tapb0_load tapb0 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * front finder, stop gates and residue
 xedge qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 qn12 qn13 qn14 qn15 qn16 qn17 qn18 qn19 qn20 qn21 qn22 qn23 qn24 qn25 qn26 qn27 qn28 qn29 qn30 qn31 qn32 qbn1 qbn2 qbn3 qbn4 qbn5 qbn6 qbn7 qbn8 qbn9 qbn10 qbn11 qbn12 qbn13 qbn14 qbn15 qbn16 qbn17 qbn18 qbn19 qbn20 qbn21 qbn22 qbn23 qbn24 qbn25 qbn26 qbn27 qbn28 qbn29 qbn30 qbn31 qbn32 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20 tapb21 tapb22 tapb23 tapb24 tapb25 tapb26 tapb27 tapb28 tapb29 tapb30 tapb31 tapb32 hit_l rearm clear sclk start stop flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 flag12 flag13 flag14 flag15 flag16 flag17 flag18 flag19 flag20 flag21 flag22 flag23 flag24 flag25 flag26 flag27 flag28 flag29 flag30 flag31 flag32 busy vddl_cnv vss edge_select
 

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=hitb}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l7 lab=hit}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l8 lab=vss}
-T {drives 32 tap_sense inputs and first_edge, as clk_buf output stage} 160 -380 0 0 0.3 0.3 {}
+T {drives the go stack of edge_select and one inverter} 160 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M3 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l9 lab=vddl}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l10 lab=vddl}

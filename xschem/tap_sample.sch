@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 220 260 0 0 {name=l22 lab=tapbb}
 C {devices/lab_pin.sym} 260 290 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 260 260 0 0 {name=l24 lab=vss}
 T {input pair, qn side} 200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 260 0 0 {name=M7 W=1.1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 260 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l25 lab=x2}
 C {devices/lab_pin.sym} 460 260 0 0 {name=l26 lab=tapb}
 C {devices/lab_pin.sym} 500 290 0 0 {name=l27 lab=tail}
