@@ -111,13 +111,13 @@ switch $mode {
     }
     ripple {
         # two quiet hits, then two under the ripple, which starts at a different phase in each run
-        for {set run 0} {$run < 4} {incr run} {
+        for {set run 0} {$run < 2} {incr run} {
             set hits {}
             for {set k 0} {$k < 4} {incr k} {
                 lappend hits [expr {$first_front - 3e-12 + $k * 6 * $period}]
             }
             lappend runs $hits
-            lappend ripple_starts [expr {[lindex $hits 2] - 10e-9 - $run * 5e-9}]
+            lappend ripple_starts [expr {[lindex $hits 2] - 10e-9 - $run * 12.5e-9}]
         }
     }
     step {

@@ -3,10 +3,10 @@
 .param vin=1.2
 .param tfirst=10n
 .param period=25n
-.param r1=730p
-.param r2=780p
-.param r3=850p
-.param r4=910p
+.param r1=1090p
+.param r2=1140p
+.param r3=1210p
+.param r4=1270p
 
 * supplies through the package
 vsup vdd_src 0 {vdd}

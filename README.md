@@ -12,46 +12,50 @@ replica line for the 24.4 ps fine step. The code is
     D = (256 Dcounter - 8 Dctdc - Dftdc) mod 1024
 
 ```
- vref_reg --RC--+--> follower --> vddl_dll : delay_cell x32, starve_bias, pfd, clk_buf
-                +--> follower --> vddl_cnv : tap_sense x32, first_edge, gray_counter, ta_core
+ vref_reg --RC--+--> follower --> vddl_dll : dummy + delay_cell x32 + dummy, starve_bias, pfd, tap buffers
+                +--> follower --> vddl_cnv : tap_sample latches, edge_select, gray_counter, ta_core, ta_ctrl
 
- clk --> clk_buf --+--> gray_counter: cnt_r (rising), cnt_f (cnt_r on the falling edge)
-                   +--> pfd --> cp --> vctrl (MIM) --> 32 x delay_cell --> taps t1..t32 --+
-                         ^---------------------------------------- t32 ---------------------+
- hit --> hit_buf --> tap_sense x32 --> fired[32:1] --> first_edge --> res --> ta_core
+ clk --> clk_buf --> clk_l --+--> gray_counter: cnt_r (rising), cnt_f (cnt_r on the falling edge)
+                             +--> input dummy --> t0 --> 32 x delay_cell --> t1..t32 --> end dummy
+ pfd: tapb0 against tapb32 (identical tap_sample buffers) --> cp --> vctrl (MIM)
+ hit --> hit_buf --> edge_select ready latch --> sclk --> tap_sample x32 (dual rail) --> front finder
+ edge_select: stop = edge of tap j+2, flag of the stop gate that passed it --> start, stop
  vctrl --> ota5t --> vbuf --> idac4 (trim[3:0], Rcal, MIM) --> vrep --> replica control
- ta_core: eight passes, 24-stage gated replica line --> fine[23:0], done, rearm
- done loads fired, fine, cnt_r, cnt_f into figdal_code --> code[9:0], valid
+ ta_core: ring A (behind start), ring B (at stop), XOR enable on vdd, 24-stage gated line --> fine[23:0]
+ ta_ctrl: pass counter, idle latch, done, rearm; clear from figdal_ctrl
+ done loads the flags, fine, cnt_r, cnt_f into figdal_code --> code[9:0], valid
 ```
+
+The chip must release rst_n at a step of its range counter: figdal_ctrl releases the 2-bit
+counter four clock edges after it samples rst_n high, so count 0 starts on that step.
 
 ## Results
 
-The figures below come from the schematic (transistors with junction areas and estimated wire
-loads), each from the run named beside it. No figure comes from the real-number model or from an
-extracted layout yet, because neither exists. signoff/pending lists every row not met.
+Every figure below comes from the schematic (kit transistors with junction areas and estimated
+wire loads) and names the run that made it. No figure comes from a real-number model or from an
+extracted layout, because neither exists yet. signoff/pending lists every row that is not met
+and every part that is not built.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| lock_time | at most 2 us | 0.83 us, 0.66 us | tt, fast | `signoff sim signoff/figdal.toml lock --corner tt` (and `fast`) |
-| lock_time | at most 2 us | unlocked at 1.2 us | slow, slow_cold | the same at slow and slow_cold |
-| line_delay_error | +-0.5 % | +0.27 %, -0.22 %, -3.04 %, -4.19 % | tt, fast, slow, slow_cold | the same lock runs, and `make test` on commit 883a119 |
-| line_mismatch | at most 3 LSB | 3.24 to 3.59 LSB over 10 seeds | tt | `signoff sim signoff/figdal.toml line_mc --corner tt` |
-| ota_phase_margin | at least 60 deg | 90.7, 92.1, 90.2, 91.1 deg | tt, slow, fast, slow_cold | `signoff sim signoff/figdal.toml ota --corner C` |
-| ta_gain | 7.76 to 8.24 | 10.1, 9.0, no conversion | tt, fast, slow and slow_cold | `signoff sim signoff/figdal.toml ta --corner C` |
-| sweep_error_typ, sweep_error, conversion_time, ripple_code_shift | see signoff/figdal.limits.toml | no figure: every sweep and ripple run timed out | all | `make test` on commit 883a119 (60-minute limit) |
-| conversion_time | at most 25 ns | 23.1 ns, one hit (code 325) | tt | single-hit run of benches/channel.tcl at a 10 ps step, vctrl 0.92 V |
-| power, model_agreement, density, logic rows | | no bench yet | | |
+| lock_time | at most 2 us | 0.56, 0.46, 1.16 us; unlocked | tt, fast, slow; slow_cold | `signoff sim signoff/figdal.toml lock --corner C` |
+| line_delay_error | +-0.5 % | +0.06, +0.03, -0.20, +0.59 % | tt, fast, slow, slow_cold | the same lock runs |
+| line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | `signoff sim signoff/figdal.toml line_mc --corner tt` |
+| ota_phase_margin | at least 60 deg | 84.1 deg | tt | `signoff sim signoff/figdal.toml ota --corner tt` |
+| ta_gain | 7.76 to 8.24 (extracted) | 7.94 from eight conversions, not extracted | tt | `signoff sim` of benches/ta.sp at tt |
+| sweep_error_typ | at most 1.5 LSB | see below | tt | `make typ` |
+| conversion_time | at most 25 ns | 21.3 ns | tt | `make typ` |
+| ripple_code_shift, power, seam_error | | not shown yet | | signoff/pending |
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make typ` | the whole channel at the typical corner, 16 hits across the window, each code against its ideal |
+| `make typ` | the whole channel at the typical corner, 16 hits across the window in four runs of four, each code against its ideal |
 | `make test` | the CI check: netlists, logic, the tests of the measurement code, `signoff run` on every configuration, and the pending list |
 
-`make corners`, `make ripple` and `make step-check` run the longer records described in
-doc/simulation.rst. The whole-channel runs do not yet finish within their time limit, so `make typ`
-ends with a time-out today.
+`make corners`, `make ripple`, `make power` and `make step-check` run the longer records described
+in doc/simulation.rst.
 
 The sign-off tool `signoff` is required; it judges every row of the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
@@ -67,7 +71,7 @@ PDK_ROOT.
 | spice/ | dll.spice and figdal.spice, the levels above the leaves |
 | rtl/ | figdal_ctrl, figdal_code and the wrapper figdal_logic |
 | benches/ | ngspice decks and the Tcl command bench of the whole channel |
-| scripts/ | Tcl measurement procedures |
+| scripts/ | Tcl measurement procedures and the kit-cell netlist writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, simulation cost and design failures |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ |
