@@ -76,10 +76,10 @@ keeper pair (0.42/0.5 um) on the stored node now holds it and also speeds a late
 Front end frozen after the operating point
 ------------------------------------------
 
-The operating point left some tap_sense flags set, so freeze was high from the start and the
-front end never armed; nothing re-arms it before a first conversion. There is no clear at chip
-reset yet (listed in signoff/pending). The channel benches start every flag clear and the wired
-OR precharged with .ic, as they start vctrl at its locked value.
+The operating point left some of the old tap_sense flags set, so the front end never armed, and
+the first channel decks started it idle by .ic. tap_sense and first_edge are gone. clear from
+figdal_ctrl now returns the samplers, edge_select and ta_ctrl to idle in reset and after eight
+busy cycles, and the channel decks impose nothing but vctrl and the logic's released state.
 
 done before the fine code
 -------------------------
@@ -163,3 +163,72 @@ Rearm as a runt
 rearm was the AND of two slow RC edges, and the NAND that formed it never went below 0.48 V, so
 rearm reached 0.45 V and the front end was never released. Both RC edges are now squared by two
 inverters before the gate, and rearm is a 1.3 ns pulse ending about 10.7 ns after start.
+
+Sampler node drifting after the decision
+----------------------------------------
+
+In the first tap_sample the losing side floated once its input device turned off, and drifted
+about 0.17 V/ns. A weak always-on device between the two internal nodes now holds it. The
+latch and the tap buffer use low-Vt devices, because standard-Vt devices on 1.2 V pass only
+about 0.5 uA/um at 0.6 V of gate drive and left mid-rail nodes almost undriven.
+
+Even and odd samplers 90 ps apart
+---------------------------------
+
+A sampler compares tapb with its own inverted copy, which cross near 0.95 V for a falling tap
+and near 0.2 V for a rising one, and the rising tap edges are slower (about 240 ps from 20 to
+80 % against 155 ps). Even and odd samplers therefore decide about 90 ps apart, and the front
+windows alternate between about 100 and 290 ps. The code stays right, because the stop moves
+with the front, but the residue range widens to about (300, 680] ps. This is open.
+
+Residue 700 ps longer than the tap interval
+-------------------------------------------
+
+edge_select's stop runs through the tap buffer, a stop gate, its flag latch and the odd or even
+stop node before the output NAND, about 725 ps from the tap, while start leaves the busy latch
+through one NAND. In the first whole sweep of this front end every residue reached ta_core at
+1,070 to 1,290 ps, the passes filled the half-period, the gated line ran to its end, and every
+code was a multiple of eight (4.25 LSB at tt). Ring A now starts four replica stages behind
+start instead of none, which places the residue between about 11 and 20 stages in the ta
+bench. A matched start path in edge_select would be the better fix and is open.
+
+Operating point taking six minutes
+----------------------------------
+
+On the whole channel, ngspice's gmin stepping and source stepping both failed, each after
+minutes, before its transient operating point succeeded. The channel and power decks now ask
+for the transient operating point straight away.
+
+Lock run reported as failed
+---------------------------
+
+The lock deck stops and resumes its transient, and ngspice then prints doAnalyses lines that
+are no error. channel.tcl took any doAnalyses line for a failed run; it now looks only for
+errors and aborted simulations.
+
+Rail sag with the hit rate
+--------------------------
+
+vddl_cnv comes from a native follower carrying about 30 uA of bleeder current. Conversions at
+40 MHz add about 60 uA on average, and the follower's output resistance near 700 ohm lets the
+rail fall about 40 mV over 100 ns. The replica stages slow with it, so in the ta bench the same
+residue read 3 stages lower at the end of eight conversions than at the start. This is open and
+listed in signoff/pending.
+
+DLL line rising and falling stages unequal
+------------------------------------------
+
+With one tap_sample on every tap, the line's rising edges are slower than its falling ones:
+stages alternate between 187 and 204 ps at tt and 171 and 221 ps at slow_cold. Narrowing the
+delay cell's NMOS switch from 2.5 to 2.0 um balanced a short test line but made the cell 3.5 %
+faster, and the cell was left as it is while the replica stages were designed from it. This is
+open.
+
+Pump charge into vctrl
+----------------------
+
+In each steering pair of the pump, the charge on the current source's node went to vctrl when
+the switch to vctrl closed last. The vctrl switch now acts one stage before the vbuf switch, so
+that charge goes to vbuf, and the zero-charge phase moved by about 60 ps to +5.9 ps at tt. At
+slow_cold the first pump's mirror ran out of headroom (+106 ps); a wide low-Vt mirror brings it
+to about +31 ps, which still leaves the loop at +0.58 %.

@@ -10,10 +10,11 @@ signoff.
 Operating point
 ---------------
 
-On the whole channel, gmin stepping and source stepping both fail after several minutes and
-ngspice falls back to a transient operating point. The channel and power decks therefore call
-``optran 0 0 0 100n 10u 0`` and go straight to the transient operating point, which took about
-40 s of the 57 s of a 12 ns test run, against about 6 minutes before. Every latch then starts
+On the whole channel, gmin stepping and source stepping both fail and ngspice falls back to a
+transient operating point; in one two-hit run under load the failed steps took about 6 minutes.
+The channel and power decks therefore call ``optran 0 0 0 100n 10u 0`` and go straight to the
+transient operating point, which took about 40 s of the 57 s of a 12 ns test run. The typical
+sweep's four runs took 560 s of wall time before the change and 513 s after it, both under load. Every latch then starts
 from whatever that transient leaves, and the logic's clear returns the front end and the time
 amplifier to idle in the first two clock cycles. The lock deck starts from a supply ramp and
 needs no such option.
@@ -43,8 +44,8 @@ alone.
      - until the last 12 cycles agree within 0.03 %, at most 2 us (0.73 us at tt, 1.45 us at
        slow)
      - 20 ps
-     - 391 s wall at tt inside the sweep bench; about 25 minutes at slow_cold, where the old stop
-       rule ran to 2 us
+     - 391 and 487 s wall at tt inside two sweep benches; at slow_cold the former stop rule ran to
+       2 us (about 25 minutes); the run now stops once stable
    * - ota
      - 8, ac
      - ac sweep
@@ -56,7 +57,7 @@ alone.
      - 10 ps and 5 ps
      - about 45 s
    * - ta
-     - 415 in ta_core and ta_ctrl, with reg12, ota5t, idac4 and 25 level_up
+     - 439 in ta_core and ta_ctrl, with reg12, ota5t, idac4 and 25 level_up
      - 216 ns, eight conversions 25 ns apart
      - 20 ps
      - 70 to 87 s
@@ -64,11 +65,11 @@ alone.
      - about 2,030, the logic in Icarus
      - four runs of four hits each, about 157 ns a run
      - 20 ps
-     - 560 s wall for the four parallel runs at tt (before the transient operating point, whose
-       saving is about 5 minutes a run)
+     - 560 s wall for the four parallel runs at tt with the stepped operating point, 513 s with the
+       transient one
    * - ripple, after its lock run
      - about 2,030, the logic in Icarus
-     - four runs of four hits 37.5 ns apart, about 166 ns a run
+     - two runs of four hits 37.5 ns apart, about 166 ns a run
      - 20 ps
      - not measured alone yet
    * - power, after its lock run
