@@ -200,7 +200,7 @@ Review of the first circuit
      - major
      - A whole-channel run of 2,240 MOSFETs at 5 ps cost about 10 s of one core per simulated ns.
      - Step limit 20 ps, hits split over four parallel runs.
-     - doc/simulation.rst. The channel has about 2,030 MOSFETs, over the 1,700 of the plan, which
+     - doc/simulation.rst. The channel has about 2,125 MOSFETs, over the 1,700 of the plan, which
        is pending.
    * - 21
      - minor

@@ -62,18 +62,18 @@ alone.
      - 20 ps
      - 70 to 87 s
    * - sweep, after its lock run
-     - about 2,030, the logic in Icarus
+     - about 2,125, the logic in Icarus
      - four runs of four hits each, about 157 ns a run
      - 20 ps
      - 560 s wall for the four parallel runs at tt with the stepped operating point, 513 s with the
        transient one
    * - ripple, after its lock run
-     - about 2,030, the logic in Icarus
+     - about 2,125, the logic in Icarus
      - two runs of four hits 37.5 ns apart, about 166 ns a run
      - 20 ps
      - not measured alone yet
    * - power, after its lock run
-     - about 7,700, the logic as about 5,700 kit-cell transistors
+     - about 7,800, the logic as about 5,700 kit-cell transistors
      - 233 ns, eight hits 25 ns apart
      - 20 ps
      - not finished yet; about 40 minutes of one core expected
@@ -83,7 +83,7 @@ Budget
 
 The plan budgets 1,700 MOSFETs for a whole-channel run, a lock run of at most 3 core-minutes, a
 whole-channel bench of at most 25 core-minutes and the sign-off run at 320 core-minutes. The
-channel has about 2,030 MOSFETs, the lock run with the real samplers costs 6 to 8 minutes under
+channel has about 2,125 MOSFETs, the lock run with the real samplers costs 6 to 8 minutes under
 load (about 3.5 with a stand-in of the samplers' input devices), and each sweep or ripple bench
 costs its lock run plus four runs of about 10 minutes. The sign-off run therefore exceeds 320
 core-minutes, and signoff/pending lists both budgets.

@@ -38,14 +38,31 @@ and every part that is not built.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| lock_time | at most 2 us | 0.56, 0.46, 1.16 us; unlocked | tt, fast, slow; slow_cold | `signoff sim signoff/figdal.toml lock --corner C` |
-| line_delay_error | +-0.5 % | +0.06, +0.03, -0.20, +0.59 % | tt, fast, slow, slow_cold | the same lock runs |
-| line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | `signoff sim signoff/figdal.toml line_mc --corner tt` |
-| ota_phase_margin | at least 60 deg | 84.1 deg | tt | `signoff sim signoff/figdal.toml ota --corner tt` |
-| ta_gain | 7.76 to 8.24 (extracted) | 7.94 from eight conversions, not extracted | tt | `signoff sim` of benches/ta.sp at tt |
-| sweep_error_typ | at most 1.5 LSB | see below | tt | `make typ` |
-| conversion_time | at most 25 ns | 21.3 ns | tt | `make typ` |
+| lock_time | at most 2 us | 0.56, 0.46, 1.16 us; unlocked | tt, fast, slow; slow_cold | `.ci/run` of commit 563fd0a on a clean clone |
+| line_delay_error | +-0.5 % | +0.07, +0.03, -0.20, +0.57 % | tt, fast, slow, slow_cold | the same |
+| line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | the same, and `signoff sim signoff/figdal.toml line_mc --corner tt` |
+| ota_phase_margin | at least 60 deg | 84.1, 82.4, 85.0, 88.0 deg | tt, fast, slow, slow_cold | `.ci/run` of commit 563fd0a on a clean clone |
+| ta_gain | 7.76 to 8.24, extracted | 7.98 on the schematic; 4.7; no conversion | tt; fast; slow | the same; not drawn yet |
+| sweep_error_typ | at most 1.5 LSB | 3.75 LSB, all 16 hits converted | tt | the same |
+| conversion_time | at most 25 ns | 21.3 ns | tt | the same |
 | ripple_code_shift, power, seam_error | | not shown yet | | signoff/pending |
+
+The typical sweep of that run, offset removed (code minus ideal):
+
+| Hit | Code | Ideal | Error (LSB) | Hit | Code | Ideal | Error (LSB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 761 | 764.75 | -3.75 | 9 | 897 | 896.75 | +0.25 |
+| 2 | 11 | 13.25 | -2.25 | 10 | 144 | 145.25 | -1.25 |
+| 3 | 286 | 285.75 | +0.25 | 11 | 419 | 417.75 | +1.25 |
+| 4 | 559 | 558.25 | +0.75 | 12 | 692 | 690.25 | +1.75 |
+| 5 | 829 | 830.75 | -1.75 | 13 | 965 | 962.75 | +2.25 |
+| 6 | 78 | 79.25 | -1.25 | 14 | 212 | 211.25 | +0.75 |
+| 7 | 352 | 351.75 | +0.25 | 15 | 484 | 483.75 | +0.25 |
+| 8 | 626 | 624.25 | +1.75 | 16 | 757 | 756.25 | +0.75 |
+
+Hits 1, 5, 9 and 13 open the four parallel runs. The first hit of a run sees the pfd's kick on
+vctrl at the start of the run, and later hits drift as vddl_cnv sags with each conversion, which
+is where the error is today.
 
 ## Use
 
