@@ -78,6 +78,10 @@ alone.
      - 20 ps
      - not finished yet; about 40 minutes of one core expected
 
+In the clean-clone ``.ci/run`` of commit 563fd0a, with up to eleven ngspice runs on the eight
+cores, the lock runs took 348 to 853 s of wall time at tt and fast and 1,061 to 1,534 s at slow and
+slow_cold, the four sweep runs 768 to 854 s, and the two ripple runs 501 to 917 s.
+
 Budget
 ------
 
