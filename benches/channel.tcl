@@ -91,7 +91,7 @@ puts "lock run: vctrl [format %.4f $vctrl] V"
 
 # hit plans: each run is a list of hit times, shifted by whole counter periods (1024 LSB) so
 # that every run starts near the same clock front and every ideal code is unchanged
-set settle 30e-9
+set settle 60e-9
 set power_phase 0.3
 set first_front [expr {$front + ceil(($settle - $front) / $period) * $period}]
 set runs {}

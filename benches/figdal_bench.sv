@@ -49,4 +49,13 @@ module figdal_bench (
         $fflush(record);
     end
 
+    // the parts of each code, for reading a run: time, front index, fine count, counter copies
+    integer parts;
+    initial parts = $fopen("parts.txt", "w");
+    always @(posedge valid) begin
+        $fdisplay(parts, "%0d front %0d fine %0d rise %0d fall %0d", $time, core.assembly.front,
+                  core.assembly.fine_count, core.assembly.rise_held, core.assembly.fall_held);
+        $fflush(parts);
+    end
+
 endmodule

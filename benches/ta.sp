@@ -1,7 +1,8 @@
-* ta_core and ta_ctrl on reg12, residues of four widths in both orders
-.param vctrl_lock=0.8724
+* ta_core and ta_ctrl on reg12 beside the running dll line, residues of four widths in both orders,
+* the first hit comes 60 ns in, once the rails have settled
+.param vctrl_lock=0.9516
 .param vin=1.2
-.param tfirst=10n
+.param tfirst=60n
 .param period=25n
 .param r1=1090p
 .param r2=1140p
@@ -21,6 +22,83 @@ xreg vdd vss vref_reg vddl_dll vddl reg12
 vlock vlock_src 0 {vctrl_lock}
 rlock vlock_src vctrl 10k
 xcf vctrl vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+
+* the dll line on vddl_dll, running at its lock vctrl with its tap buffers, so that reg12
+* carries the line's current and vddl_cnv sits where the shunt loop puts it in the channel
+vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
+rclk clk_src clk 50
+xbuf clk clk_l clk_cnt vdd vddl_dll vss clk_buf
+xcnt vss clk_cnt vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbl vctrl vcp vddl_dll vss starve_bias
+cw_vcp vcp vss 30f
+xd0 clk_l t0 vctrl vcp vddl_dll vss delay_cell
+xd1 t0 t1 vctrl vcp vddl_dll vss delay_cell
+xd2 t1 t2 vctrl vcp vddl_dll vss delay_cell
+xd3 t2 t3 vctrl vcp vddl_dll vss delay_cell
+xd4 t3 t4 vctrl vcp vddl_dll vss delay_cell
+xd5 t4 t5 vctrl vcp vddl_dll vss delay_cell
+xd6 t5 t6 vctrl vcp vddl_dll vss delay_cell
+xd7 t6 t7 vctrl vcp vddl_dll vss delay_cell
+xd8 t7 t8 vctrl vcp vddl_dll vss delay_cell
+xd9 t8 t9 vctrl vcp vddl_dll vss delay_cell
+xd10 t9 t10 vctrl vcp vddl_dll vss delay_cell
+xd11 t10 t11 vctrl vcp vddl_dll vss delay_cell
+xd12 t11 t12 vctrl vcp vddl_dll vss delay_cell
+xd13 t12 t13 vctrl vcp vddl_dll vss delay_cell
+xd14 t13 t14 vctrl vcp vddl_dll vss delay_cell
+xd15 t14 t15 vctrl vcp vddl_dll vss delay_cell
+xd16 t15 t16 vctrl vcp vddl_dll vss delay_cell
+xd17 t16 t17 vctrl vcp vddl_dll vss delay_cell
+xd18 t17 t18 vctrl vcp vddl_dll vss delay_cell
+xd19 t18 t19 vctrl vcp vddl_dll vss delay_cell
+xd20 t19 t20 vctrl vcp vddl_dll vss delay_cell
+xd21 t20 t21 vctrl vcp vddl_dll vss delay_cell
+xd22 t21 t22 vctrl vcp vddl_dll vss delay_cell
+xd23 t22 t23 vctrl vcp vddl_dll vss delay_cell
+xd24 t23 t24 vctrl vcp vddl_dll vss delay_cell
+xd25 t24 t25 vctrl vcp vddl_dll vss delay_cell
+xd26 t25 t26 vctrl vcp vddl_dll vss delay_cell
+xd27 t26 t27 vctrl vcp vddl_dll vss delay_cell
+xd28 t27 t28 vctrl vcp vddl_dll vss delay_cell
+xd29 t28 t29 vctrl vcp vddl_dll vss delay_cell
+xd30 t29 t30 vctrl vcp vddl_dll vss delay_cell
+xd31 t30 t31 vctrl vcp vddl_dll vss delay_cell
+xd32 t31 t32 vctrl vcp vddl_dll vss delay_cell
+xd33 t32 t_end vctrl vcp vddl_dll vss delay_cell
+cw_t_end t_end vss 2f
+xs0 t0 vss qn0 qbn0 tapb0 vddl_dll vddl vss tap_sample
+xs1 t1 vss qn1 qbn1 tapb1 vddl_dll vddl vss tap_sample
+xs2 t2 vss qn2 qbn2 tapb2 vddl_dll vddl vss tap_sample
+xs3 t3 vss qn3 qbn3 tapb3 vddl_dll vddl vss tap_sample
+xs4 t4 vss qn4 qbn4 tapb4 vddl_dll vddl vss tap_sample
+xs5 t5 vss qn5 qbn5 tapb5 vddl_dll vddl vss tap_sample
+xs6 t6 vss qn6 qbn6 tapb6 vddl_dll vddl vss tap_sample
+xs7 t7 vss qn7 qbn7 tapb7 vddl_dll vddl vss tap_sample
+xs8 t8 vss qn8 qbn8 tapb8 vddl_dll vddl vss tap_sample
+xs9 t9 vss qn9 qbn9 tapb9 vddl_dll vddl vss tap_sample
+xs10 t10 vss qn10 qbn10 tapb10 vddl_dll vddl vss tap_sample
+xs11 t11 vss qn11 qbn11 tapb11 vddl_dll vddl vss tap_sample
+xs12 t12 vss qn12 qbn12 tapb12 vddl_dll vddl vss tap_sample
+xs13 t13 vss qn13 qbn13 tapb13 vddl_dll vddl vss tap_sample
+xs14 t14 vss qn14 qbn14 tapb14 vddl_dll vddl vss tap_sample
+xs15 t15 vss qn15 qbn15 tapb15 vddl_dll vddl vss tap_sample
+xs16 t16 vss qn16 qbn16 tapb16 vddl_dll vddl vss tap_sample
+xs17 t17 vss qn17 qbn17 tapb17 vddl_dll vddl vss tap_sample
+xs18 t18 vss qn18 qbn18 tapb18 vddl_dll vddl vss tap_sample
+xs19 t19 vss qn19 qbn19 tapb19 vddl_dll vddl vss tap_sample
+xs20 t20 vss qn20 qbn20 tapb20 vddl_dll vddl vss tap_sample
+xs21 t21 vss qn21 qbn21 tapb21 vddl_dll vddl vss tap_sample
+xs22 t22 vss qn22 qbn22 tapb22 vddl_dll vddl vss tap_sample
+xs23 t23 vss qn23 qbn23 tapb23 vddl_dll vddl vss tap_sample
+xs24 t24 vss qn24 qbn24 tapb24 vddl_dll vddl vss tap_sample
+xs25 t25 vss qn25 qbn25 tapb25 vddl_dll vddl vss tap_sample
+xs26 t26 vss qn26 qbn26 tapb26 vddl_dll vddl vss tap_sample
+xs27 t27 vss qn27 qbn27 tapb27 vddl_dll vddl vss tap_sample
+xs28 t28 vss qn28 qbn28 tapb28 vddl_dll vddl vss tap_sample
+xs29 t29 vss qn29 qbn29 tapb29 vddl_dll vddl vss tap_sample
+xs30 t30 vss qn30 qbn30 tapb30 vddl_dll vddl vss tap_sample
+xs31 t31 vss qn31 qbn31 tapb31 vddl_dll vddl vss tap_sample
+xs32 t32 vss qn32 qbn32 tapb32 vddl_dll vddl vss tap_sample
 
 * replica control: follower, trim dac at code 8, pmos starve bias
 xbias vdd vddl_dll vss nbias pbias bias_gen
@@ -144,18 +222,18 @@ save start stop done rearm vddl vrep idle_b tb xcore.en xcore.en_b xcore.ra1 xco
 + xcore.l1 xcore.l2 xcore.l3 xcore.l4 xcore.l5 xcore.l6 xcore.l7 xcore.l8 xcore.l9 xcore.l10 xcore.l11 xcore.l12
 + xcore.l13 xcore.l14 xcore.l15 xcore.l16 xcore.l17 xcore.l18 xcore.l19 xcore.l20 xcore.l21 xcore.l22 xcore.l23 xcore.l24
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23
-tran 5p 216n 0 20p
+tran 5p 266n 0 20p
 let vh = 0.5 * v(vddl)[0]
 let ent = integ(v(xcore.en) / v(vddl))
 let nconv = 8
-let tfirst = 10n
+let tfirst = 60n
 let period = 25n
 let failures = 0
 
 * idle after the operating point and the clear pulse
-meas tran d_pre find v(done) at=9n
-meas tran r_pre find v(rearm) at=9n
-meas tran s_pre find v(start) at=9n
+meas tran d_pre find v(done) at=59n
+meas tran r_pre find v(rearm) at=59n
+meas tran s_pre find v(start) at=59n
 let idle_ok = (d_pre lt vh) * (r_pre lt vh) * (s_pre lt vh)
 
 let res = vector(nconv)

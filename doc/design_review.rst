@@ -254,3 +254,17 @@ Review of the revised plan
      - Lock runs stop once settled, hits are split over parallel runs, and the sign-off run is
        budgeted at 320 core-minutes and 60 minutes of wall time.
      - doc/simulation.rst.
+
+Departures from the plan
+------------------------
+
+reg12 keeps its two native followers on one filtered gate, and adds a shunt loop on vddl_cnv. The
+plan's follower alone let vddl_cnv fall by about 40 mV along a 140 ns exponential whenever hits
+came at tens of MHz, because a follower's gate-source drop grows with the logarithm of its
+current, and the time amplifier moved by about 3 LSB for 40 mV (doc/failures.rst, "Fine code
+drifting with the hit rate"). The loop holds vddl_cnv near vddl_dll: a low-Vt PMOS from vddl_cnv,
+biased against a matched diode on vddl_dll through equal res_high_po resistors, drives the gate
+of an NMOS shunt, so the follower's current stays fixed and the shunt gives up what the
+conversions take. It adds three MOSFETs and two resistors, costs the standing current of a
+follower two thirds the width of the line follower, and replaces the vddl_cnv bleeder.
+

@@ -57,13 +57,14 @@ alone.
      - 10 ps and 5 ps
      - about 45 s
    * - ta
-     - 439 in ta_core and ta_ctrl, with reg12, ota5t, idac4 and 25 level_up
-     - 216 ns, eight conversions 25 ns apart
+     - 451 in ta_core and ta_ctrl, with reg12, ota5t, idac4, 25 level_up and the running DLL
+       line with its 33 tap_sample (about 1,200 in all)
+     - 266 ns, eight conversions 25 ns apart from 60 ns
      - 20 ps
-     - 70 to 87 s
+     - about 310 s with seven other runs on the machine (development run)
    * - sweep, after its lock run
      - about 2,125, the logic in Icarus
-     - four runs of four hits each, about 157 ns a run
+     - four runs of four hits each, the first hit 60 ns in, about 190 ns a run
      - 20 ps
      - 560 s wall for the four parallel runs at tt with the stepped operating point, 513 s with the
        transient one
