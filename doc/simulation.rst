@@ -75,20 +75,23 @@ alone.
      - not measured alone yet
    * - power, after its lock run
      - about 7,800, the logic as about 5,700 kit-cell transistors
-     - 233 ns, eight hits 25 ns apart
+     - 263 ns, eight hits 25 ns apart from about 63 ns
      - 20 ps
-     - not finished yet; about 40 minutes of one core expected
+     - 3,252 s of wall time in the clean-clone ``.ci/run`` of commit fe99c20, mostly alone
 
 In the clean-clone ``.ci/run`` of commit 563fd0a, with up to eleven ngspice runs on the eight
 cores, the lock runs took 348 to 853 s of wall time at tt and fast and 1,061 to 1,534 s at slow and
-slow_cold, the four sweep runs 768 to 854 s, and the two ripple runs 501 to 917 s.
+slow_cold, the four sweep runs 768 to 854 s, and the two ripple runs 501 to 917 s. In that of
+commit fe99c20 (runs about 30 ns longer, the ta bench with the DLL line, up to fourteen ngspice
+runs on the eight cores) the whole check took 6,073 s: lock runs 326 to 1,784 s, the four sweep
+runs 1,076 to 1,241 s, the two ripple runs 684 to 1,250 s and the power run 3,252 s.
 
 Budget
 ------
 
 The plan budgets 1,700 MOSFETs for a whole-channel run, a lock run of at most 3 core-minutes, a
 whole-channel bench of at most 25 core-minutes and the sign-off run at 320 core-minutes. The
-channel has about 2,125 MOSFETs, the lock run with the real samplers costs 6 to 8 minutes under
+channel has about 2,140 MOSFETs, the lock run with the real samplers costs 6 to 8 minutes under
 load (about 3.5 with a stand-in of the samplers' input devices), and each sweep or ripple bench
 costs its lock run plus four runs of about 10 minutes. The sign-off run therefore exceeds 320
 core-minutes, and signoff/pending lists both budgets.

@@ -38,31 +38,47 @@ and every part that is not built.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| lock_time | at most 2 us | 0.56, 0.46, 1.16 us; unlocked | tt, fast, slow; slow_cold | `.ci/run` of commit 563fd0a on a clean clone |
-| line_delay_error | +-0.5 % | +0.07, +0.03, -0.20, +0.57 % | tt, fast, slow, slow_cold | the same |
-| line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | the same, and `signoff sim signoff/figdal.toml line_mc --corner tt` |
-| ota_phase_margin | at least 60 deg | 84.1, 82.4, 85.0, 88.0 deg | tt, fast, slow, slow_cold | `.ci/run` of commit 563fd0a on a clean clone |
-| ta_gain | 7.76 to 8.24, extracted | 7.98 on the schematic; 4.7; no conversion | tt; fast; slow | the same; not drawn yet |
-| sweep_error_typ | at most 1.5 LSB | 3.75 LSB, all 16 hits converted | tt | the same |
+| lock_time | at most 2 us | 0.56, 0.46, 1.17 us; unlocked | tt, fast, slow; slow_cold | `.ci/run` of commit fe99c20 on a clean clone |
+| line_delay_error | +-0.5 % | +0.08, +0.13, -0.21, +0.56 % | tt, fast, slow, slow_cold | the same |
+| line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | the same |
+| ota_phase_margin | at least 60 deg | 84.1, 82.4, 85.0, 88.0 deg | tt, fast, slow, slow_cold | the same |
+| ta_gain | 7.76 to 8.24, extracted | 8.76 printed by the schematic bench (fit residual 6.7 ps), which signoff does not take because one of the bench's stage measures found nothing; 6.4 with the line overfilled; no conversion | tt; fast; slow | the same; not drawn yet |
+| sweep_error_typ | at most 1.5 LSB | 2.0 LSB, all 16 hits converted | tt | the same |
+| sweep_error | at most 3 LSB | 2.0 LSB at tt; two of four hits in each run lost at slow; no code at slow_cold; fast stops in its operating point | all four | the same |
 | conversion_time | at most 25 ns | 21.3 ns | tt | the same |
-| ripple_code_shift, power, seam_error | | not shown yet | | signoff/pending |
+| ripple_code_shift | at most 1 LSB | 1 LSB at tt; fast stops in its operating point | tt, fast | the same |
+| power | at most 1.5 mW | 2.75 mW (0.28 mW in the logic as kit cells), eight valid codes of eight hits | tt | the same |
+| seam_error | at most 1 LSB | not shown yet: the seam bench has no time amplifier | tt | signoff/pending |
 
-The typical sweep of that run, offset removed (code minus ideal):
+The typical sweep of that run, offset removed (code minus ideal), with the front index and fine
+count that the bench's logic recorded for each code:
 
-| Hit | Code | Ideal | Error (LSB) | Hit | Code | Ideal | Error (LSB) |
-|---|---|---|---|---|---|---|---|
-| 1 | 761 | 764.75 | -3.75 | 9 | 897 | 896.75 | +0.25 |
-| 2 | 11 | 13.25 | -2.25 | 10 | 144 | 145.25 | -1.25 |
-| 3 | 286 | 285.75 | +0.25 | 11 | 419 | 417.75 | +1.25 |
-| 4 | 559 | 558.25 | +0.75 | 12 | 692 | 690.25 | +1.75 |
-| 5 | 829 | 830.75 | -1.75 | 13 | 965 | 962.75 | +2.25 |
-| 6 | 78 | 79.25 | -1.25 | 14 | 212 | 211.25 | +0.75 |
-| 7 | 352 | 351.75 | +0.25 | 15 | 484 | 483.75 | +0.25 |
-| 8 | 626 | 624.25 | +1.75 | 16 | 757 | 756.25 | +0.75 |
+| Hit | Code | Ideal | Error (LSB) | Front | Fine count |
+|---|---|---|---|---|---|
+| 1 | 1021 | 1022.50 | -1.50 | 1 | 19 |
+| 2 | 270 | 271.00 | -1.00 | 3 | 18 |
+| 3 | 542 | 543.50 | -1.50 | 5 | 18 |
+| 4 | 815 | 816.00 | -1.00 | 7 | 17 |
+| 5 | 64 | 64.50 | -0.50 | 9 | 16 |
+| 6 | 336 | 337.00 | -1.00 | 11 | 16 |
+| 7 | 609 | 609.50 | -0.50 | 13 | 15 |
+| 8 | 882 | 882.00 | +0.00 | 15 | 14 |
+| 9 | 131 | 130.50 | +0.50 | 17 | 13 |
+| 10 | 404 | 403.00 | +1.00 | 19 | 12 |
+| 11 | 676 | 675.50 | +0.50 | 21 | 12 |
+| 12 | 949 | 948.00 | +1.00 | 23 | 11 |
+| 13 | 198 | 196.50 | +1.50 | 25 | 10 |
+| 14 | 471 | 469.00 | +2.00 | 27 | 9 |
+| 15 | 743 | 741.50 | +1.50 | 29 | 9 |
+| 16 | 1013 | 1014.00 | -1.00 | 31 | 11 |
 
-Hits 1, 5, 9 and 13 open the four parallel runs. The first hit of a run sees the pfd's kick on
-vctrl at the start of the run, and later hits drift as vddl_cnv sags with each conversion, which
-is where the error is today.
+The error rises by about 0.25 LSB a hit across the sweep and the last hit (front 31, next to
+the line's wrap) falls back. Two contributors are measured: vctrl is kicked by about 22 mV as each
+run starts and is still settling, which left the line up to 47 ps short in a development copy of
+the deck that saves the taps, and the time amplifier's replica stage is about 6 % fast at trim
+code 8 (ta gain 8.76 in this run). vddl_cnv no longer drifts with the
+hit rate: reg12's shunt loop held it within 2.5 mV at the sixteen hits. Hits 1 to 4 are one run,
+5 to 8 the next, and so on.
 
 ## Use
 
