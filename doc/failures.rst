@@ -236,27 +236,30 @@ to about +31 ps, which still leaves the loop at +0.58 %.
 Fine code drifting with the hit rate
 ------------------------------------
 
-In the typical sweep (four runs of four hits, 31.6 ns apart) the code error rose by up to
-4.5 LSB from the first hit of a run to its last. vddl_cnv came from a native follower with a
+In the typical sweep of the clean-clone ``.ci/run`` of commit 563fd0a (four runs of four hits,
+31.6 ns apart) the code error rose by up to 4.5 LSB from the first hit of a run to its last. vddl_cnv came from a native follower with a
 30 uA bleeder: each conversion draws about 2.2 pC, so at this hit rate the follower's current
 rose about threefold, its gate-source drop by about 40 mV, and with 200 pF of decoupling the
 rail fell along a 140 ns exponential through every run. The time amplifier follows its rail
-closely: the ta bench run at ref_scale 0.9733 (vddl about 40 mV lower) gave a replica stage
-7 % slower and every fine count 3 lower. reg12 now holds vddl_cnv near vddl_dll with a shunt
+closely: a development run of the ta bench at ref_scale 0.9733 (vddl about 40 mV lower) gave a
+replica stage 7 % slower and every fine count 3 lower than the same run at 1.0. reg12 now holds vddl_cnv near vddl_dll with a shunt
 loop: a low-Vt PMOS from vddl_cnv, biased against a matched diode on vddl_dll, drives a resistor
 and the gate of an NMOS shunt, so the follower carries a steady current whatever the hit rate
 and the shunt gives up what the conversions take. A development deck that loaded reg12 with
 current pulses of ten 2.2 pC conversions (current sources as loads, so it is not kept as a
 bench) gave a rail that moved 1.6 mV at tt and 3.9 mV at slow_cold before each conversion,
 against about 50 mV before, and a 50 uA step that settled without overshoot at tt, fast and
-slow_cold. The channel's own proof is the typical sweep in doc/simulation.rst.
+slow_cold. The channel's own proof is the typical sweep of the clean-clone ``.ci/run`` of
+commit fe99c20, whose vddl_cnv stayed within 2.5 mV at its sixteen hits (README).
 
 Fine line running to its end
 ----------------------------
 
-With ring A four replica stages behind start, the typical sweep's fine counts (now recorded per
-code in parts.txt by the channel bench's logic) ran from 14 to 24, and the four hits whose
-residue was longest all read 24, the end of the line, which cost up to 2.8 LSB. Ring A now
+With ring A four replica stages behind start and the shunt loop in reg12, development copies of
+the typical sweep (fine counts recorded per code in parts.txt by the channel bench's logic) read
+fine counts from 14 to 24, and the four hits whose residue was longest all read 24, the end of
+the line; the first such sweep, ``signoff sim signoff/figdal.toml sweep --corner tt`` with
+its lock run, gave 2.8 LSB with its worst hit there. Ring A now
 starts six replica stages behind start and is read at its first stage like ring B, a net shift
 of one replica stage, which moves every count down by eight.
 
@@ -265,7 +268,7 @@ Ring A running free
 
 The first try at that shift added a fifth start stage. Five inverting stages leave ring A's
 trigger high while start is low, so ring A ran at idle, the enable toggled before every hit and
-the ta bench read 22 for every residue. An even number of start stages (six) with ring A read one
+a development run of the ta bench read 22 for every residue. An even number of start stages (six) with ring A read one
 stage earlier, its literals swapped, keeps the trigger low at idle.
 
 DLL kicked at the start of every channel run
@@ -275,18 +278,19 @@ Every channel run that starts from the lock run's vctrl sees vctrl rise about 22
 5 ns and creep back over hundreds of ns; 140 ns into a typical run t32 - t0 was still 47 ps
 short of the period (taps saved in a development copy of the channel deck), so the coarse taps
 are off by up to about 45 ps, which is part of the trend of about 0.25 LSB per hit that the
-typical sweep still shows. Two off low-Vt leakers on the pfd's dynamic arming nodes, meant to leave it disarmed at
-the operating point, did not remove the kick in a typical sweep and were taken out again. The
+typical sweep of the ``.ci/run`` of commit fe99c20 still shows. Two off low-Vt leakers on the
+pfd's dynamic arming nodes, meant to leave it disarmed at the operating point, did not remove
+the kick in a development copy of the typical sweep and were taken out again. The
 cause is not found yet; the channel runs now place their first hit 60 ns in, where the rails
 have settled and vctrl is within about 2 mV of its value at the end of the run.
 
 Replica stage fast at trim code 8
 ---------------------------------
 
-With vddl_cnv held near vddl_dll, the ta bench (now with the DLL line running on vddl_dll) gave a
-ring stage of 177 ps at code 8 against the line's 195.3 ps, so every residue gave about 1.1
+With vddl_cnv held near vddl_dll, a development run of the ta bench (now with the DLL line
+running on vddl_dll) gave a ring stage of 177 ps at code 8 against the line's 195.3 ps, so every residue gave about 1.1
 counts per LSB. The replica's starve devices were narrowed to 0.9 of delay_cell's, which moved
-the ring stage only to 183 ps (gain 8.8 from the ta bench's fit), because the replica's small
-inverter shares the limit with its starve devices. Centring the trim, or the replica's inverter,
-is still to do and is listed with the trim rows.
+the ring stage only to 183 ps (gain 8.76 from the ta bench's fit in the ``.ci/run`` of commit
+fe99c20), because the replica's small inverter shares the limit with its starve devices.
+Centring the trim, or the replica's inverter, is still to do (signoff/pending, sweep_error row).
 
