@@ -35,7 +35,16 @@ ainputs [clk rst_n tapb8_h tapb16_h tapb24_h done_h busy_h @FLAGS@ @FINE@ cnt_r_
 alogic [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_done d_busy @D_FLAGS@ @D_FINE@ d_cr1 d_cr0 d_cf1 d_cf0]
 + [d_hold_n d_count_rst_n d_clear d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + channel_logic
-aoutputs [d_hold_n d_count_rst_n d_clear d_valid] [hold_logic count_logic clear_logic valid] from_logic
+aoutputs [d_count_rst_n d_clear d_valid] [count_logic clear_logic valid] from_logic
+* the logic starts released, but its first output event comes one logic delay after time 0 and
+* the bridge reads low until then, which would hold the pump at its start-up level for 0.4 ns
+* and lift vctrl by about 22 mV; the released state is held on hold_n from the operating point
+* for the first nanosecond (the logic's own hold_n is high by then)
+vreleased released_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+areleased [released_src] [d_released] to_logic
+.model released_or d_or rise_delay=1p fall_delay=1p
+ahold_or [d_hold_n d_released] d_hold_released released_or
+ahold [d_hold_released] [hold_logic] from_logic
 xdrive_hold hold_logic hold_n vdd 0 logic_driver
 xdrive_count count_logic count_rst_n vdd 0 logic_driver
 xdrive_clear clear_logic clear vdd 0 logic_driver

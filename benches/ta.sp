@@ -307,10 +307,15 @@ while c lt nconv
   let j = 1
   while j le 24
     let tj = -1
-    if j % 2
-      meas tran tj when v(xcore.l$&j)=vh rise=1 from=$&ta to=$&td
-    else
-      meas tran tj when v(xcore.l$&j)=vh fall=1 from=$&ta to=$&td
+    * only the stages that the front has passed by done are timed; odd stages rise, even fall
+    meas tran lend find v(xcore.l$&j) at=$&td
+    let passed = ((j % 2) * (lend gt vh)) + ((1 - j % 2) * (lend lt vh))
+    if passed
+      if j % 2
+        meas tran tj when v(xcore.l$&j)=vh rise=1 from=$&ta to=$&td
+      else
+        meas tran tj when v(xcore.l$&j)=vh fall=1 from=$&ta to=$&td
+      end
     end
     if tj gt 0
       meas tran ej find ent at=$&tj

@@ -47,8 +47,8 @@ xsample30 t30 sclk qn30 qbn30 tapb30 vddl_dll vddl_cnv vss tap_sample
 xsample31 t31 sclk qbn31 qn31 tapb31 vddl_dll vddl_cnv vss tap_sample
 xsample32 t32 sclk qn32 qbn32 tapb32 vddl_dll vddl_cnv vss tap_sample
 
-* tapb0 carries the stop-gate input that edge_select puts on every other tapb, so the pfd
-* sees equal loads on ref and fb
+* tapb0 carries the stop-gate input that edge_select puts on every other tapb, and the same
+* wire estimate as tapb32 (cw_tapb0 below), so the pfd sees equal loads on ref and fb
 xload0p tapb0_load tapb0 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload0n tapb0_load tapb0 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -173,6 +173,7 @@ cw_flag29 flag29 vss 6f
 cw_flag30 flag30 vss 6f
 cw_flag31 flag31 vss 6f
 cw_flag32 flag32 vss 6f
+cw_tapb0 tapb0 vss 4f
 cw_tapb1 tapb1 vss 4f
 cw_tapb2 tapb2 vss 4f
 cw_tapb3 tapb3 vss 4f
