@@ -51,16 +51,19 @@ ripple: all
 power: all
 	signoff sim $(CONFIG) power --corner tt
 
-# the typical sweep at 5 ps and one hit at 20 ps and 2 ps, on the files of the last typical sweep
+# the typical sweep at 5 ps and one hit at 20 ps and 2 ps, on the files of the last typical sweep;
+# the three records run side by side, each in its own folder, and each prints its codes
 SWEEP_DIR := build/signoff/figdal.sim.sweep/spec/sweep/tt
 step-check: all
 	test -s $(SWEEP_DIR)/header.spice || signoff sim $(CONFIG) sweep --corner tt
-	for run in "sweep 5p" "step 20p" "step 2p gear"; do \
+	pids=""; for run in "sweep 5p" "step 20p" "step 2p gear"; do \
 	  folder=build/step/$${run// /_} && rm -rf $$folder && mkdir -p $$folder && \
-	  SIGNOFF_DIR=$(CURDIR)/$$folder SIGNOFF_VDD=1.8 SIGNOFF_REF_SCALE=1.0 \
-	  SIGNOFF_HEADER=$(CURDIR)/$(SWEEP_DIR)/header.spice \
-	  SIGNOFF_NETLIST=$(CURDIR)/$(SWEEP_DIR)/cells.spice \
-	  tclsh benches/channel.tcl $$run || exit 1; done
+	  { SIGNOFF_DIR=$(CURDIR)/$$folder SIGNOFF_VDD=1.8 SIGNOFF_REF_SCALE=1.0 \
+	    SIGNOFF_HEADER=$(CURDIR)/$(SWEEP_DIR)/header.spice \
+	    SIGNOFF_NETLIST=$(CURDIR)/$(SWEEP_DIR)/cells.spice \
+	    tclsh benches/channel.tcl $$run >$$folder/record.log 2>&1 & } ; pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for folder in build/step/*; do echo "== $$folder"; cat $$folder/record.log; done; exit $$status
 
 unit:
 	tclsh tests/measure.test

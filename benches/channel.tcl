@@ -91,7 +91,10 @@ puts "lock run: vctrl [format %.4f $vctrl] V"
 
 # hit plans: each run is a list of hit times, shifted by whole counter periods (1024 LSB) so
 # that every run starts near the same clock front and every ideal code is unchanged
-set settle 60e-9
+# the first hit comes 100 ns in: from the operating point, with the clock still, vddl_dll sits
+# about 70 mV above its running level, and the line needs about 100 ns after the clock starts
+# to come back within a few ps of the period; the power run only needs settled rails (60 ns)
+set settle [expr {$mode eq "power" ? 60e-9 : 100e-9}]
 set power_phase 0.3
 set first_front [expr {$front + ceil(($settle - $front) / $period) * $period}]
 set runs {}

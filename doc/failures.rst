@@ -274,23 +274,68 @@ stage earlier, its literals swapped, keeps the trigger low at idle.
 DLL kicked at the start of every channel run
 --------------------------------------------
 
-Every channel run that starts from the lock run's vctrl sees vctrl rise about 22 mV in its first
-5 ns and creep back over hundreds of ns; 140 ns into a typical run t32 - t0 was still 47 ps
-short of the period (taps saved in a development copy of the channel deck), so the coarse taps
-are off by up to about 45 ps, which is part of the trend of about 0.25 LSB per hit that the
-typical sweep of the ``.ci/run`` of commit fe99c20 still shows. Two off low-Vt leakers on the
-pfd's dynamic arming nodes, meant to leave it disarmed at the operating point, did not remove
-the kick in a development copy of the typical sweep and were taken out again. The
-cause is not found yet; the channel runs now place their first hit 60 ns in, where the rails
-have settled and vctrl is within about 2 mV of its value at the end of the run.
+Every channel run that starts from the lock run's vctrl saw vctrl rise about 22 mV in its first
+0.4 ns and creep back over hundreds of ns, which left the coarse taps off by up to about 45 ps
+during the hits of the typical sweep of the ``.ci/run`` of commit fe99c20. Two off low-Vt leakers
+on the pfd's arming nodes did not remove it. The cause was in the bench: the logic starts
+released, but d_cosim sends its first output event one logic delay (300 ps) after time 0, and
+until then the bridge on hold_n reads low, so the pump's start-up pull-up (XM19 of cp, which
+holds vctrl at vdd while the DLL is held) ran for 0.4 ns from the operating point. A development
+copy of the deck that saved hold_n, the pump's nodes and vctrl showed it (build/work, not
+committed). The channel deck now holds the logic's released state on hold_n from the operating
+point for the first nanosecond, through a digital OR in front of the bridge; vctrl then stays at
+the lock value to within 0.5 mV over the first 2 ns. The typical sweep in a development copy of
+the channel bench (vctrl fixed at the lock run's 0.9516 V, taps saved) went from 2.0 to 1.69 LSB.
 
-Replica stage fast at trim code 8
----------------------------------
+Line 40 ps short in the channel, exact in the lock run
+------------------------------------------------------
 
-With vddl_cnv held near vddl_dll, a development run of the ta bench (now with the DLL line
-running on vddl_dll) gave a ring stage of 177 ps at code 8 against the line's 195.3 ps, so every residue gave about 1.1
-counts per LSB. The replica's starve devices were narrowed to 0.9 of delay_cell's, which moved
-the ring stage only to 183 ps (gain 8.76 from the ta bench's fit in the ``.ci/run`` of commit
-fe99c20), because the replica's small inverter shares the limit with its starve devices.
-Centring the trim, or the replica's inverter, is still to do (signoff/pending, sweep_error row).
+With the kick gone, the channel's loop still settled with t32 - t0 at 6,206 to 6,211 ps (with
+and without hits, from taps saved in development copies of the channel deck), while the lock
+deck settles at 6,255 ps; the coarse error then grew by about 1.4 ps a tap across the line. The
+lock deck with the real idac4 on vbuf in place of its capacitor still settled at 6,247 ps, so
+the trim DAC's load on the follower was not the cause. The loop aligns tapb32 with the next
+tapb0, so the line's delay is the period plus the difference of the two buffered copies'
+delays: tapb32 carried the 4 fF wire estimate that every tapb has, and tapb0 did not. tapb0 now
+carries the same estimate beside its stand-in stop gate; the loop settles at 6,247 to 6,250 ps
+and the development sweep gave 1.31 LSB, with the errors flat across the window (-0.31 to +0.69
+LSB except the first hit of one run, -1.31 LSB at 67 ns, while the line was still about 30 ps
+long after the start).
+
+Line still settling at the first hits
+-------------------------------------
+
+From the operating point, with the clock still, vddl_dll sits about 70 mV above its running
+level (1.267 against 1.193 V at tt), so after the clock starts the line first runs fast, then
+about 60 ps long at 40 ns, and comes back within 5 ps of the period only after about 100 ns.
+With the first hit 60 ns in, the first hit of each run met a line up to about 35 ps long. The
+sweep and ripple runs now place their first hit 100 ns in; the power run keeps 60 ns, as it
+only needs settled rails.
+
+Replica stage fast at trim code 8, and a time amplifier gain of 8.76
+--------------------------------------------------------------------
+
+With vddl_cnv held near vddl_dll, a development run of the ta bench (with the DLL line running on
+vddl_dll) gave a ring stage of 177 ps at code 8 against the line's 195.3 ps, and the gated line
+advanced about 1.1 stages per LSB of residue. Four attempts at ta_gain (limit 7.76 to 8.24), each
+a development copy of the ta bench at tt with the deck of the ``.ci/run`` of commit fe99c20 and
+only ta_core (or the trim pins) changed:
+
+1. Replica starve devices narrowed to 0.9 of delay_cell's: ring stage 183 ps, gain 8.76 (the
+   ``.ci/run`` of commit fe99c20), because the replica's small inverter shares the limit with its
+   starve devices. Trim codes 0 and 4 gave ring stages of 186.6 and 183.9 ps, so the trim moves
+   the stage by only about 2 % over half its range.
+2. Enable drivers on vddl instead of vdd, so that the line's switches see the rings' gate drive:
+   gain 7.74, but the line then moves two stages per pass whatever the residue (fine counts 9, 12,
+   17 and 17 for residues of 1,093 to 1,272 ps, fit residual 28 ps): the first stage of each pass
+   switched about 190 ps after the enable rose, as from rest, so a stage left part way at the end
+   of a pass did not keep its progress.
+3. Inverter and switches of the stage doubled, starve unchanged: gain 9.21, fit residual 15 ps.
+4. The doubled stage with starve devices at 0.7 and 0.5 of delay_cell's: the rings slow to 208
+   and 245 ps, and the front no longer reaches the first line stage for the shorter residues
+   (counts of 0).
+
+None is kept; the committed ta_core is attempt 1. The stage needs a redesign in which the starve
+devices set the delay (so that the trim has its range) and the gated line keeps a stage's
+progress between passes; ta_gain stays pending with 8.76 as its best figure.
 

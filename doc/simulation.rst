@@ -64,13 +64,13 @@ alone.
      - about 310 s with seven other runs on the machine (development run)
    * - sweep, after its lock run
      - about 2,125, the logic in Icarus
-     - four runs of four hits each, the first hit 60 ns in, about 190 ns a run
+     - four runs of four hits each, the first hit 100 ns in, about 230 ns a run
      - 20 ps
-     - 560 s wall for the four parallel runs at tt with the stepped operating point, 513 s with the
-       transient one
+     - 636 s wall for the four parallel runs at tt (development copy that also saves the taps, two
+       other runs on the machine); 560 and 513 s before, with 190 ns runs
    * - ripple, after its lock run
      - about 2,125, the logic in Icarus
-     - two runs of four hits 37.5 ns apart, about 166 ns a run
+     - two runs of four hits 37.5 ns apart, the first 100 ns in, about 206 ns a run
      - 20 ps
      - not measured alone yet
    * - power, after its lock run
