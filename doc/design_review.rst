@@ -228,8 +228,10 @@ Review of the revised plan
    * - 23
      - blocker
      - With the pfd on clk_l and t32, an input dummy would sit inside the locked period.
-     - The pfd compares tapb0 with tapb32, the outputs of identical samplers on t0 and t32.
-     - lock prints t1 - t0 and t32 - t0.
+     - The pfd compares tapb0 with tapb32, the outputs of identical samplers on t0 and t32, with
+       equal loads: tapb0 carries a stand-in of the stop gate and the same 4 fF wire estimate as
+       tapb32 (without the wire the channel's loop settled 40 ps short, doc/failures.rst).
+     - lock prints t1 - t0 and t32 - t0; the sweep's codes show the channel's line.
    * - 24
      - blocker
      - Single-rail samplers resolving in turn made sel(k) high for about 26 ps each and let a stop

@@ -101,4 +101,18 @@ Step limit
 
 At tt a 20 ps limit gave the same code as 5 ps and 10 ps on the first circuit. ``make
 step-check`` runs the whole typical sweep at 5 ps and one hit at 20 ps against 2 ps (gear with
-reltol=1e-4) on the files of the last typical sweep. It has not been run on this design yet.
+reltol=1e-4) on the files of the last typical sweep, the three records side by side.
+
+It was run at commit cb6c9cd, on the files of a development typical sweep of the same netlists
+(``make step-check SWEEP_DIR=...``, each record with its own lock run):
+
+- The whole sweep at 5 ps gave the same sixteen codes as at 20 ps: 509, 782, 30, 303, 575, 848,
+  96, 369, 641, 914, 163, 435, 708, 980, 229 and 501 (the 20 ps codes are those of the development
+  sweep; errors -0.44 to +0.56 LSB). The four 5 ps runs took 1,881 s of wall time side by side,
+  with up to five other runs on the machine, against 636 s at 20 ps.
+- One hit at 20 ps gave code 587, valid 17.2 ns after the hit (355 s of wall time).
+- The 2 ps record did not run: the transient stops at 7.225 ns, the second rising edge of the
+  clock source, with 'timestep too small' (2.5e-24 s) in ta_core, edge_select or the pump,
+  whichever node is named, with gear and reltol=1e-4 as the target runs it, and also in copies
+  of its deck with gear alone, with the default method and reltol=1e-4, and with gear,
+  reltol=1e-4 and minbreak=1e-13. The 2 ps comparison stays on signoff/pending.
