@@ -310,7 +310,19 @@ level (1.267 against 1.193 V at tt), so after the clock starts the line first ru
 about 60 ps long at 40 ns, and comes back within 5 ps of the period only after about 100 ns.
 With the first hit 60 ns in, the first hit of each run met a line up to about 35 ps long. The
 sweep and ripple runs now place their first hit 100 ns in; the power run keeps 60 ns, as it
-only needs settled rails.
+only needs settled rails. The development sweep then gave 0.56 LSB, every error between -0.44
+and +0.56 LSB.
+
+Rearm a runt at slow
+--------------------
+
+At slow (ss, 125 C, 1.62 V) a development copy of the sweep, started from the lock run's vctrl of
+1.0900 V, converted only the first and the last hit of each run: ta_ctrl's rearm pulse, the
+overlap of two RC-delayed copies of done, was 1.28 ns wide at tt but only 0.35 ns at slow and
+peaked at 0.94 V, so the front end stayed busy until the logic's watchdog cleared it about 50 ns
+later. The RC that ends the window (R3) went from 90 to 160 um of res_high_po; the same copy
+then converted all sixteen hits at slow with an error of 1.38 LSB and a longest conversion of
+23.3 ns, and the typical codes did not move.
 
 Replica stage fast at trim code 8, and a time amplifier gain of 8.76
 --------------------------------------------------------------------
@@ -338,4 +350,18 @@ only ta_core (or the trim pins) changed:
 None is kept; the committed ta_core is attempt 1. The stage needs a redesign in which the starve
 devices set the delay (so that the trim has its range) and the gated line keeps a stage's
 progress between passes; ta_gain stays pending with 8.76 as its best figure.
+
+Operating point lost at slow_cold with hold_n released
+------------------------------------------------------
+
+Holding the logic's released state on hold_n from the operating point (the repair of the start-up
+kick above) left the channel's second transient operating point (the one after the logic's first
+outputs) failing at slow_cold with 'timestep too small', as it already failed at fast; before, at
+slow_cold the run reached its transient and converted no hit. In the ``.ci/run`` of commit
+437cb0c the sweep and ripple runs at slow_cold stopped there. Development copies of that run's
+deck, run for 3 ns: with the bridge as before, the operating point converged and vctrl rose 10.5
+mV in the first 0.5 ns; with the released state applied 1 ps after time 0 instead of from the
+operating point, it converged and vctrl rose 2.8 mV. The channel deck still holds the released
+state from the operating point; moving it to 1 ps after time 0 and running the corners again is
+on signoff/pending.
 

@@ -84,7 +84,12 @@ cores, the lock runs took 348 to 853 s of wall time at tt and fast and 1,061 to 
 slow_cold, the four sweep runs 768 to 854 s, and the two ripple runs 501 to 917 s. In that of
 commit fe99c20 (runs about 30 ns longer, the ta bench with the DLL line, up to fourteen ngspice
 runs on the eight cores) the whole check took 6,073 s: lock runs 326 to 1,784 s, the four sweep
-runs 1,076 to 1,241 s, the two ripple runs 684 to 1,250 s and the power run 3,252 s.
+runs 1,076 to 1,241 s, the two ripple runs 684 to 1,250 s and the power run 3,252 s. In that of
+commit 437cb0c (sweep and ripple runs 40 ns longer, up to 29 ngspice runs on the eight cores) the
+whole check took 5,596 s: lock runs 433 to 1,666 s, the sweep's four runs 1,334 s at tt and 957 s
+at slow, the ripple's two runs 1,262 s at tt and 873 s at slow (fast and slow_cold stop in their
+operating point), and the power bench did not finish within its 75 minutes: its lock run took
+923 s and its channel run had not ended an hour later.
 
 Budget
 ------

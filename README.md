@@ -38,16 +38,16 @@ and every part that is not built.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| lock_time | at most 2 us | 0.56, 0.46, 1.17 us; unlocked | tt, fast, slow; slow_cold | `.ci/run` of commit fe99c20 on a clean clone |
+| lock_time | at most 2 us | 0.56, 0.46, 1.17 us; unlocked | tt, fast, slow; slow_cold | `.ci/run` of commit 437cb0c on a clean clone |
 | line_delay_error | +-0.5 % | +0.08, +0.13, -0.21, +0.56 % | tt, fast, slow, slow_cold | the same |
 | line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | the same |
 | ota_phase_margin | at least 60 deg | 84.1, 82.4, 85.0, 88.0 deg | tt, fast, slow, slow_cold | the same |
-| ta_gain | 7.76 to 8.24, extracted | 8.76 printed by the schematic bench (fit residual 6.7 ps), which signoff does not take because one of the bench's stage measures found nothing; 6.4 with the line overfilled; no conversion | tt; fast; slow | the same; not drawn yet |
-| sweep_error_typ | at most 1.5 LSB | 2.0 LSB, all 16 hits converted | tt | the same |
-| sweep_error | at most 3 LSB | 2.0 LSB at tt; two of four hits in each run lost at slow; no code at slow_cold; fast stops in its operating point | all four | the same |
-| conversion_time | at most 25 ns | 21.3 ns | tt | the same |
-| ripple_code_shift | at most 1 LSB | 1 LSB at tt; fast stops in its operating point | tt, fast | the same |
-| power | at most 1.5 mW | 2.75 mW (0.28 mW in the logic as kit cells), eight valid codes of eight hits | tt | the same |
+| ta_gain | 7.76 to 8.24, extracted | 8.76 from the schematic bench (fit residual 6.7 ps); 6.38; no usable fit (the bench holds the typical vctrl at every corner); no value (its fit divides by zero) | tt; fast; slow; slow_cold | the same; not drawn yet |
+| sweep_error_typ | at most 1.5 LSB | 0.56 LSB, all 16 hits converted | tt | the same |
+| sweep_error | at most 3 LSB | 0.56 LSB at tt and 1.38 LSB at slow, all 16 hits converted at both; fast and slow_cold stop in their transient operating point | all four | the same |
+| conversion_time | at most 25 ns | 21.3 ns at tt, 23.3 ns at slow | tt, slow | the same |
+| ripple_code_shift | at most 1 LSB | 0 LSB at tt and at slow; fast and slow_cold stop in their transient operating point | all four | the same |
+| power | at most 1.5 mW | no figure: the power run had not finished when its 75-minute limit ran out (with its lock run, on a loaded machine); 2.75 mW in the `.ci/run` of commit fe99c20 | tt | the same |
 | seam_error | at most 1 LSB | not shown yet: the seam bench has no time amplifier | tt | signoff/pending |
 
 The typical sweep of that run, offset removed (code minus ideal), with the front index and fine
@@ -55,30 +55,28 @@ count that the bench's logic recorded for each code:
 
 | Hit | Code | Ideal | Error (LSB) | Front | Fine count |
 |---|---|---|---|---|---|
-| 1 | 1021 | 1022.50 | -1.50 | 1 | 19 |
-| 2 | 270 | 271.00 | -1.00 | 3 | 18 |
-| 3 | 542 | 543.50 | -1.50 | 5 | 18 |
-| 4 | 815 | 816.00 | -1.00 | 7 | 17 |
-| 5 | 64 | 64.50 | -0.50 | 9 | 16 |
-| 6 | 336 | 337.00 | -1.00 | 11 | 16 |
-| 7 | 609 | 609.50 | -0.50 | 13 | 15 |
-| 8 | 882 | 882.00 | +0.00 | 15 | 14 |
-| 9 | 131 | 130.50 | +0.50 | 17 | 13 |
-| 10 | 404 | 403.00 | +1.00 | 19 | 12 |
-| 11 | 676 | 675.50 | +0.50 | 21 | 12 |
-| 12 | 949 | 948.00 | +1.00 | 23 | 11 |
-| 13 | 198 | 196.50 | +1.50 | 25 | 10 |
-| 14 | 471 | 469.00 | +2.00 | 27 | 9 |
-| 15 | 743 | 741.50 | +1.50 | 29 | 9 |
-| 16 | 1013 | 1014.00 | -1.00 | 31 | 11 |
+| 1 | 509 | 509.44 | -0.44 | 1 | 19 |
+| 2 | 782 | 781.94 | +0.06 | 3 | 18 |
+| 3 | 30 | 30.44 | -0.44 | 5 | 18 |
+| 4 | 303 | 302.94 | +0.06 | 7 | 17 |
+| 5 | 575 | 575.44 | -0.44 | 9 | 17 |
+| 6 | 848 | 847.94 | +0.06 | 11 | 16 |
+| 7 | 96 | 96.44 | -0.44 | 13 | 16 |
+| 8 | 369 | 368.94 | +0.06 | 15 | 15 |
+| 9 | 641 | 641.44 | -0.44 | 17 | 15 |
+| 10 | 914 | 913.94 | +0.06 | 19 | 14 |
+| 11 | 163 | 162.44 | +0.56 | 21 | 13 |
+| 12 | 435 | 434.94 | +0.06 | 23 | 13 |
+| 13 | 708 | 707.44 | +0.56 | 25 | 12 |
+| 14 | 980 | 979.94 | +0.06 | 27 | 12 |
+| 15 | 229 | 228.44 | +0.56 | 29 | 11 |
+| 16 | 501 | 500.94 | +0.06 | 31 | 11 |
 
-The error rises by about 0.25 LSB a hit across the sweep and the last hit (front 31, next to
-the line's wrap) falls back. Two contributors are measured: vctrl is kicked by about 22 mV as each
-run starts and is still settling, which left the line up to 47 ps short in a development copy of
-the deck that saves the taps, and the time amplifier's replica stage is about 6 % fast at trim
-code 8 (ta gain 8.76 in this run). vddl_cnv no longer drifts with the
-hit rate: reg12's shunt loop held it within 2.5 mV at the sixteen hits. Hits 1 to 4 are one run,
-5 to 8 the next, and so on.
+Hits 1 to 4 are one run, 5 to 8 the next, and so on, each run starting from the lock run's vctrl
+with its first hit 100 ns in. The errors stay within the code's half-LSB rounding across the whole
+window: the earlier trend of about 0.25 LSB a hit came from the bench's start-up (the logic's hold
+released one logic delay late, which kicked vctrl) and from a missing wire estimate on the pfd's
+reference input, which let the loop settle 40 ps short in the channel (doc/failures.rst).
 
 ## Use
 
