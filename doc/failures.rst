@@ -322,7 +322,10 @@ overlap of two RC-delayed copies of done, was 1.28 ns wide at tt but only 0.35 n
 peaked at 0.94 V, so the front end stayed busy until the logic's watchdog cleared it about 50 ns
 later. The RC that ends the window (R3) went from 90 to 160 um of res_high_po; the same copy
 then converted all sixteen hits at slow with an error of 1.38 LSB and a longest conversion of
-23.3 ns, and the typical codes did not move.
+23.3 ns, and the typical codes did not move. In the sweep of the ``.ci/run`` of commit 437cb0c the
+pulse reaches the rail and is 4.6 ns wide at tt and 5.0 ns at slow (1.28 ns before at tt), so the
+front end is armed again about 15 ns after a hit at tt and 19 ns at slow, inside the 25 ns of the
+40 MHz hit rate.
 
 Replica stage fast at trim code 8, and a time amplifier gain of 8.76
 --------------------------------------------------------------------

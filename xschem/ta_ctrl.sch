@@ -357,11 +357,11 @@ C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R3 W=0.35 L=160 model=res_hi
 C {devices/lab_pin.sym} 400 1270 0 0 {name=l223 lab=nd}
 C {devices/lab_pin.sym} 400 1330 0 0 {name=l224 lab=x2}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l225 lab=vss}
-T {rearm ends about 3 ns later, full height at slow} 360 1350 0 0 0.2 0.2 {}
+T {rearm about 4.6 ns wide at tt, full height at slow} 360 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1270 0 0 {name=l226 lab=x2}
 C {devices/lab_pin.sym} 600 1330 0 0 {name=l227 lab=vss}
-T {rearm ends about 3 ns later, full height at slow} 560 1350 0 0 0.2 0.2 {}
+T {rearm about 4.6 ns wide at tt, full height at slow} 560 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=M54 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1270 0 0 {name=l228 lab=vddl}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l229 lab=x1}
