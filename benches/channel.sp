@@ -21,7 +21,7 @@ vhit hit_src 0 pwl(@HITS@)
 rhit hit_src hit 50
 vreset rst_n 0 {vdd}
 
-xdut vdd 0 vref_reg clk hit trim3 trim2 trim1 trim0 hold_n count_rst_n clear done_h busy_h
+xdut vdd 0 vref_reg clk hit trim3 trim2 trim1 trim0 hold_n dll_start count_rst_n clear_n done_h busy_h
 + @FLAGS@
 + @FINE@
 + cnt_r_h1 cnt_r_h0 cnt_f_h1 cnt_f_h0 tapb8_h tapb16_h tapb24_h figdal_core
@@ -33,32 +33,25 @@ xdut vdd 0 vref_reg clk hit trim3 trim2 trim1 trim0 hold_n count_rst_n clear don
 ainputs [clk rst_n tapb8_h tapb16_h tapb24_h done_h busy_h @FLAGS@ @FINE@ cnt_r_h1 cnt_r_h0 cnt_f_h1 cnt_f_h0]
 + [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_done d_busy @D_FLAGS@ @D_FINE@ d_cr1 d_cr0 d_cf1 d_cf0] to_logic
 alogic [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_done d_busy @D_FLAGS@ @D_FINE@ d_cr1 d_cr0 d_cf1 d_cf0]
-+ [d_hold_n d_count_rst_n d_clear d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [d_hold_n d_dll_start d_count_rst_n d_clear_n d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + channel_logic
-aoutputs [d_count_rst_n d_clear d_valid] [count_logic clear_logic valid] from_logic
-* the logic starts released, but its first output event comes one logic delay after time 0 and
-* the bridge reads low until then, which would hold the pump at its start-up level for 0.4 ns
-* and lift vctrl by about 22 mV; the released state is held on hold_n from the operating point
-* for the first nanosecond (the logic's own hold_n is high by then)
-vreleased released_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-areleased [released_src] [d_released] to_logic
-.model released_or d_or rise_delay=1p fall_delay=1p
-ahold_or [d_hold_n d_released] d_hold_released released_or
-ahold [d_hold_released] [hold_logic] from_logic
+* every output of the logic reads low in the operating point, so the pfd, the pump's pull-up,
+* the counter and the front end enter it held or idle; the logic releases them after time 0
+aoutputs [d_hold_n d_dll_start d_count_rst_n d_clear_n d_valid] [hold_logic start_logic count_logic clear_logic valid] from_logic
 xdrive_hold hold_logic hold_n vdd 0 logic_driver
+xdrive_start start_logic dll_start vdd 0 logic_driver
 xdrive_count count_logic count_rst_n vdd 0 logic_driver
-xdrive_clear clear_logic clear vdd 0 logic_driver
+xdrive_clear clear_logic clear_n vdd 0 logic_driver
 
-* the DLL starts at the lock run's final control voltage; every latch starts from the
-* operating point and the logic's clear
-.ic v(xdut.vctrl)=@VCTRL@
+* the DLL and reg12 start at the lock run's final control voltage and rails
+.ic @START_STATE@
 
 * the bridges would cut trtol to 1 for the whole circuit; the analog default is kept
 .option xtrtol=7 klu @OPTIONS@
 
 .control
 set num_threads=1
-save v(valid) v(clear) v(xdut.vddl_cnv) v(xdut.vddl_dll) v(xdut.vctrl) v(xdut.hit_l) v(xdut.sclk) v(xdut.start) v(xdut.stop) v(xdut.done) v(xdut.rearm) v(xdut.busy)
+save v(valid) v(xdut.clear) v(hold_n) v(xdut.vddl_cnv) v(xdut.vddl_dll) v(xdut.vctrl) v(xdut.hit_l) v(xdut.sclk) v(xdut.start) v(xdut.stop) v(xdut.done) v(xdut.rearm) v(xdut.busy)
 * gmin and source stepping never converge on this circuit and cost minutes, so the operating
 * point comes straight from a transient with the sources held
 optran 0 0 0 100n 10u 0
@@ -75,6 +68,6 @@ let vctrl_drift = 1000*(vctrl_end - vctrl_start)
 echo "vddl_cnv_droop_mv = $&droop_cnv"
 echo "vddl_dll_droop_mv = $&droop_dll"
 echo "vctrl_drift_mv = $&vctrl_drift"
-write channel.raw v(valid) v(clear) v(xdut.vddl_cnv) v(xdut.vddl_dll) v(xdut.vctrl) v(xdut.hit_l) v(xdut.sclk) v(xdut.start) v(xdut.stop) v(xdut.done) v(xdut.rearm) v(xdut.busy)
+write channel.raw v(valid) v(xdut.clear) v(hold_n) v(xdut.vddl_cnv) v(xdut.vddl_dll) v(xdut.vctrl) v(xdut.hit_l) v(xdut.sclk) v(xdut.start) v(xdut.stop) v(xdut.done) v(xdut.rearm) v(xdut.busy)
 .endc
 .end

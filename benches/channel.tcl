@@ -85,25 +85,42 @@ proc simulate {folders deck log} {
 set lock_folder [file join $work lock]
 file mkdir $lock_folder
 prepare [file join $root benches lock.sp] [file join $lock_folder lock.sp] {}
+
+# the samplers that only load the line become their tap buffers; t8, t16, t24 and t32 keep
+# theirs for the lock guard and the pfd
+set deck {}
+foreach line [split [slurp [file join $lock_folder lock.sp]] \n] {
+    if {[regexp {^xs(\d+) (.*) tap_sample$} $line -> tap ports] && $tap % 8 != 0} {
+        set line "xs$tap $ports tap_input"
+    }
+    lappend deck $line
+}
+set deck [linsert $deck 1 ".include $root/benches/tap_input.spice"]
+spit [file join $lock_folder lock.sp] [join $deck \n]
 set lock_output [lindex [simulate [list $lock_folder] lock.sp lock.log] 0]
-set vctrl [measure::figure [measure::figures $lock_output] vctrl_v]
-puts "lock run: vctrl [format %.4f $vctrl] V"
+set lock_figures [measure::figures $lock_output]
+set vctrl [measure::figure $lock_figures vctrl_v]
+set rails [lmap name {vddl_dll_v vddl_cnv_v cascode_v} {measure::figure $lock_figures $name}]
+puts "lock run: vctrl [format %.4f $vctrl] V, vddl_dll, vddl_cnv and reg12's cascode gate\
+    [join [lmap value $rails {format %.4f $value}] {, }] V"
+set start_state [format "v(xdut.vctrl)=%.6f v(xdut.vddl_dll)=%.6f v(xdut.vddl_cnv)=%.6f v(xdut.xreg.cascode)=%.6f" \
+    $vctrl {*}$rails]
 
 # hit plans: each run is a list of hit times, shifted by whole counter periods (1024 LSB) so
 # that every run starts near the same clock front and every ideal code is unchanged
-# the first hit comes 100 ns in: from the operating point, with the clock still, vddl_dll sits
-# about 70 mV above its running level, and the line needs about 100 ns after the clock starts
-# to come back within a few ps of the period; the power run only needs settled rails (60 ns)
-set settle [expr {$mode eq "power" ? 60e-9 : 100e-9}]
+# the runs start from the lock run's control and rails, so the first hit comes about 30 ns in
+set settle 30e-9
 set power_phase 0.3
 set first_front [expr {$front + ceil(($settle - $front) / $period) * $period}]
 set runs {}
 set ripple_starts {}
 switch $mode {
     sweep {
+        # hits 16.5 LSB apart across one clock period, starting 7 LSB after the front, so that the
+        # first eight fire fronts of one parity and the last eight the other
         set spacing [expr {5 * $period + 16.5 * $lsb}]
         for {set run 0} {$run < 4} {incr run} {
-            set first [expr {$first_front - 5e-12 + 4 * $run * $spacing}]
+            set first [expr {$first_front + 7 * $lsb - 5e-12 + 4 * $run * $spacing}]
             set shift [expr {floor(($first - $first_front) / $count_period) * $count_period}]
             set hits {}
             for {set k 0} {$k < 4} {incr k} {
@@ -178,7 +195,7 @@ foreach hits $runs index [lsearch -all $runs *] {
         set from [expr {[lindex $hits 0] - 1e-9}]
         set to [expr {$from + 8 * $count_period}]
         prepare [file join $root benches power.sp] [file join $folder channel.sp] [list \
-            @HITS@ $points @FLAGS@ [join $flags] @FINE@ [join $fine] @VCTRL@ $vctrl \
+            @HITS@ $points @FLAGS@ [join $flags] @FINE@ [join $fine] @START_STATE@ $start_state \
             @GATES@ [file join $work logic_gates.spice] @KIT_CELLS@ $kit_cells \
             @STATE@ [file join $work logic_state.ic] @VDD@ $vdd \
             @TSTOP@ [format %.6e [expr {$to + 1e-9}]] @FROM@ [format %.6e $from] @TO@ [format %.6e $to] \
@@ -188,7 +205,7 @@ foreach hits $runs index [lsearch -all $runs *] {
     prepare [file join $root benches channel.sp] [file join $folder channel.sp] [list \
         @SUPPLY@ $supply @HITS@ $points @FLAGS@ [join $flags] @FINE@ [join $fine] \
         @D_FLAGS@ [join $d_flags] @D_FINE@ [join $d_fine] @LOGIC_DELAY@ $logic_delay \
-        @VVP@ [file join $work figdal_bench.vvp] @VCTRL@ $vctrl @TSTOP@ [format %.6e $stop] \
+        @VVP@ [file join $work figdal_bench.vvp] @START_STATE@ $start_state @TSTOP@ [format %.6e $stop] \
         @MAXSTEP@ $max_step @QUIET@ [format %.6e $quiet] @OPTIONS@ $options]
     file delete -force [file join $folder codes.txt]
 }
@@ -221,6 +238,9 @@ foreach folder $folders output $outputs {
         if {abs($value) > abs([dict get $worst $name])} {dict set worst $name $value}
     }
     set run_records [measure::read_codes [file join $folder codes.txt]]
+    foreach line [split [string trim [slurp [file join $folder parts.txt]]] \n] {
+        puts "[file tail $folder] code parts (valid time in ps, front, fine count, counter copies): $line"
+    }
     lappend records [lmap record $run_records {lreplace $record 0 0 [expr {[lindex $record 0] + $logic_delay}]}]
 }
 dict for {name value} $worst {puts "$name = [format %.4g $value]"}

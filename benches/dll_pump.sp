@@ -20,7 +20,8 @@ xs0 t0 vss q0 qb0 tapb0 vddl_dll vddl_dll vss tap_sample
 xs32 t32 vss q32 qb32 tapb32 vddl_dll vddl_cnv vss tap_sample
 
 xpfd tapb0 tapb32 hold_n up dn vddl_dll vss pfd
-xcp up dn vctrl vbuf hold_n vdd vss cp
+vstart start 0 0
+xcp up dn vctrl vbuf start vdd vss cp
 xota vctrl vbuf nbias vdd vss ota5t
 xbias vdd vddl_dll vss nbias pbias bias_gen
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2

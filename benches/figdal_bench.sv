@@ -14,8 +14,9 @@ module figdal_bench (
     input  logic [1:0]  count_rise,
     input  logic [1:0]  count_fall,
     output logic        hold_n,
+    output logic        dll_start,
     output logic        count_rst_n,
-    output logic        clear,
+    output logic        clear_n,
     output logic        valid,
     output logic        missed,
     output logic [9:0]  code
@@ -24,14 +25,17 @@ module figdal_bench (
     figdal_logic core (.*);
 
     // the analog benches start from a locked DLL (vctrl from the lock run), so the logic starts
-    // released and locked, with its watchdog clearing the front end as after a lost conversion.
-    // The counter leaves reset on the third clock edge, so every run counts from the same front.
+    // at the end of its hold: the pfd, the counter and the front end enter the operating point
+    // held, the pfd is released at the first clock edge with the pump's pull-up off, and the
+    // watchdog clears the front end as after a lost conversion. The counter leaves reset on the
+    // third clock edge, so every run counts from the same front.
     initial begin
         core.control.rst_sync     = 2'b11;
         core.control.count_delay  = 2'd0;
-        core.control.hold_count   = '0;
+        core.control.hold_count   = core.control.HOLD_CYCLES;
         core.control.guard_count  = '0;
-        core.control.hold_n       = 1'b1;
+        core.control.hold_n       = 1'b0;
+        core.control.dll_start    = 1'b0;
         core.control.tap_meta     = 3'b100;
         core.control.tap_sync     = 3'b100;
         core.control.busy_sync    = 2'b00;

@@ -14,7 +14,7 @@ rreset reset_src rst_n 50
 
 xreg vdd vss vref_reg vddl_dll vddl_cnv reg12
 xbuf clk clk_l clk_cnt vdd vddl_dll vss clk_buf
-xdll clk_l hold_n tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
+xdll clk_l hold_n dll_start tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
 .include spice/dll.spice
 
 * channel samplers, never clocked, and tapb32 closes the loop
@@ -64,17 +64,18 @@ xup24 tapb24 tapb24_h vdd vddl_dll vss level_up
 .model dll_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/figdal_logic.vvp"] delay=300p
 ainputs [clk rst_n tapb8_h tapb16_h tapb24_h vss] [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_zero] to_logic
 alogic [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
-+ [d_hold_n d_count_rst_n d_clear d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [d_hold_n d_dll_start d_count_rst_n d_clear_n d_valid d_missed d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + dll_logic
-aoutputs [d_hold_n] [hold_logic] from_logic
+aoutputs [d_hold_n d_dll_start] [hold_logic start_logic] from_logic
 xdrive_hold hold_logic hold_n vdd vss logic_driver
+xdrive_start start_logic dll_start vdd vss logic_driver
 .include benches/logic_driver.spice
 * the bridges would cut trtol to 1 for the whole circuit; the analog default is kept
 .option xtrtol=7 klu
 
 .control
 set num_threads=1
-save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n
+save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n xreg.cascode
 
 * A cycle starts at each rising clock edge from 300 ns on. The run is checked every 25 ns and
 * stops once the last 12 cycles agree within 0.03 %, inside the 0.5 % band or not; it is locked
@@ -200,10 +201,12 @@ echo "stopped_us = $&end_us"
 let vddl_dll_v = v(vddl_dll)[last]
 let vddl_cnv_v = v(vddl_cnv)[last]
 let vctrl_v = v(vctrl)[last]
+let cascode_v = v(xreg.cascode)[last]
 let vbuf_offset_mv = (v(vbuf)[last] - v(vctrl)[last]) * 1000
 echo "vddl_dll_v = $&vddl_dll_v"
 echo "vddl_cnv_v = $&vddl_cnv_v"
 echo "vctrl_v = $&vctrl_v"
+echo "cascode_v = $&cascode_v"
 echo "vbuf_offset_mv = $&vbuf_offset_mv"
 .endc
 .end

@@ -8,11 +8,11 @@ rlow vddl_src vddl 1
 vin vctrl 0 dc {vctrl_level} ac 1
 vup up 0 0
 vdn dn 0 0
-vrst rst_n 0 {vdd}
+vstart start 0 0
 
 xota vctrl vbuf nbias vdd vss ota5t
 xbias vdd vddl vss nbias pbias bias_gen
-xcp up dn vctrl vbuf rst_n vdd vss cp
+xcp up dn vctrl vbuf start vdd vss cp
 xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 cw_vbuf vbuf vss 20f
 

@@ -22,17 +22,17 @@ vhit hit_src 0 pwl(@HITS@)
 rhit hit_src hit 50
 vreset rst_n 0 {vdd}
 
-xdut vdd 0 vref_reg clk hit trim3 trim2 trim1 trim0 hold_n count_rst_n clear done_h busy_h
+xdut vdd 0 vref_reg clk hit trim3 trim2 trim1 trim0 hold_n dll_start count_rst_n clear_n done_h busy_h
 + @FLAGS@
 + @FINE@
 + cnt_r_h1 cnt_r_h0 cnt_f_h1 cnt_f_h0 tapb8_h tapb16_h tapb24_h figdal_core
 
 xlogic clk rst_n tapb8_h tapb16_h tapb24_h done_h busy_h @FLAGS@ @FINE@ cnt_r_h1 cnt_r_h0 cnt_f_h1 cnt_f_h0
-+ hold_n count_rst_n clear valid missed code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ hold_n dll_start count_rst_n clear_n valid missed code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + vdd_logic 0 figdal_logic
 
-* the DLL starts at the lock run's final control voltage and the logic in its released state
-.ic v(xdut.vctrl)=@VCTRL@
+* the DLL and reg12 start at the lock run's final control voltage and rails, the logic in its released state
+.ic @START_STATE@
 .include @STATE@
 
 .option klu @OPTIONS@

@@ -14,8 +14,9 @@ module figdal_ctrl #(
     input  logic done,
     input  logic busy,
     output logic hold_n,
+    output logic dll_start,
     output logic count_rst_n,
-    output logic clear,
+    output logic clear_n,
     output logic capture,
     output logic valid
 );
@@ -46,18 +47,24 @@ module figdal_ctrl #(
 
     logic [$clog2(HOLD_CYCLES+1)-1:0] hold_count;
     logic [$clog2(GUARD_CYCLES+1)-1:0] guard_count;
+    // dll_start pulls vctrl up to the shortest delay while the DLL is held; it is a register of
+    // its own because the pfd also enters a power-up operating point held with the pump idle
     always_ff @(posedge clk) begin
         if (!run) begin
             hold_count  <= '0;
             guard_count <= '0;
             hold_n      <= 1'b0;
+            dll_start   <= 1'b1;
         end else if (!hold_n) begin
             guard_count <= '0;
-            if (hold_count == HOLD_CYCLES[$bits(hold_count)-1:0]) hold_n <= 1'b1;
-            else hold_count <= hold_count + 1'b1;
+            if (hold_count == HOLD_CYCLES[$bits(hold_count)-1:0]) begin
+                hold_n    <= 1'b1;
+                dll_start <= 1'b0;
+            end else hold_count <= hold_count + 1'b1;
         end else if (wrong_wave) begin
             if (guard_count == GUARD_CYCLES[$bits(guard_count)-1:0] - 1'b1) begin
                 hold_n     <= 1'b0;
+                dll_start  <= 1'b1;
                 hold_count <= '0;
             end else guard_count <= guard_count + 1'b1;
         end else guard_count <= '0;
@@ -84,7 +91,8 @@ module figdal_ctrl #(
                 busy_count  <= '0;
             end else busy_count <= busy_count + 1'b1;
         end
-    assign clear = !run || (clear_count != '0);
+    // active low, so that every output of the logic is low while the front end is held
+    assign clear_n = run && (clear_count == '0);
 
     // hand-over: done toggles a request, the clock side answers after two flops
     logic request, answer;

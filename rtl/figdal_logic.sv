@@ -13,8 +13,9 @@ module figdal_logic (
     input  logic [1:0]  count_rise,
     input  logic [1:0]  count_fall,
     output logic        hold_n,
+    output logic        dll_start,
     output logic        count_rst_n,
-    output logic        clear,
+    output logic        clear_n,
     output logic        valid,
     output logic        missed,
     output logic [9:0]  code
@@ -24,7 +25,7 @@ module figdal_logic (
 
     figdal_ctrl control (
         .clk, .rst_n, .tapb8, .tapb16, .tapb24, .done, .busy,
-        .hold_n, .count_rst_n, .clear, .capture, .valid
+        .hold_n, .dll_start, .count_rst_n, .clear_n, .capture, .valid
     );
 
     figdal_code #(.FINE_BITS(24)) assembly (

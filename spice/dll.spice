@@ -1,4 +1,4 @@
-.subckt dll clk_l hold_n fb tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl vss
+.subckt dll clk_l hold_n dll_start fb tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl vss
 
 * line between its dummies
 xd0 clk_l t0 vctrl vcp vddl vss delay_cell
@@ -46,7 +46,7 @@ xs0 t0 vss q0 qb0 tapb0 vddl vddl vss tap_sample
 
 * loop
 xpfd tapb0 fb hold_n up dn vddl vss pfd
-xcp up dn vctrl vbuf hold_n vdd vss cp
+xcp up dn vctrl vbuf dll_start vdd vss cp
 xota vctrl vbuf nbias vdd vss ota5t
 xbias vdd vddl vss nbias pbias bias_gen
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2

@@ -1,4 +1,4 @@
-.subckt figdal_core vdd vss vref_reg clk hit trim3 trim2 trim1 trim0 hold_n count_rst_n clear done_h busy_h
+.subckt figdal_core vdd vss vref_reg clk hit trim3 trim2 trim1 trim0 hold_n dll_start count_rst_n clear_n done_h busy_h
 + flag_h32 flag_h31 flag_h30 flag_h29 flag_h28 flag_h27 flag_h26 flag_h25 flag_h24 flag_h23 flag_h22 flag_h21 flag_h20 flag_h19 flag_h18 flag_h17 flag_h16 flag_h15 flag_h14 flag_h13 flag_h12 flag_h11 flag_h10 flag_h9 flag_h8 flag_h7 flag_h6 flag_h5 flag_h4 flag_h3 flag_h2 flag_h1
 + fine_h23 fine_h22 fine_h21 fine_h20 fine_h19 fine_h18 fine_h17 fine_h16 fine_h15 fine_h14 fine_h13 fine_h12 fine_h11 fine_h10 fine_h9 fine_h8 fine_h7 fine_h6 fine_h5 fine_h4 fine_h3 fine_h2 fine_h1 fine_h0
 + cnt_r_h1 cnt_r_h0 cnt_f_h1 cnt_f_h0 tapb8_h tapb16_h tapb24_h
@@ -6,12 +6,16 @@
 * rails
 xreg vdd vss vref_reg vddl_dll vddl_cnv reg12
 
+* clear from the logic's active-low output, on vdd like the logic
+xclear_p clear clear_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclear_n clear clear_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * clock and hit inputs
 xclk clk clk_l clk_cnt vdd vddl_dll vss clk_buf
 xhit hit hit_l vdd vddl_cnv vss hit_buf
 
 * master DLL, its pfd fed back from the sampler at t32
-xdll clk_l hold_n tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
+xdll clk_l hold_n dll_start tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
 
 * tap samplers; an odd tap falls with the rising wave, so its outputs are swapped
 xsample1 t1 sclk qbn1 qn1 tapb1 vddl_dll vddl_cnv vss tap_sample

@@ -8,7 +8,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=dn}
 C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=vctrl}
 C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=vbuf}
-C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=rst_n}
+C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=start}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
 T {starve replica, long for matching} -40 -410 0 0 0.2 0.2 {}
@@ -155,9 +155,21 @@ C {devices/lab_pin.sym} 2220 70 0 0 {name=l93 lab=dn4}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l94 lab=dn3}
 C {devices/lab_pin.sym} 2220 130 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l96 lab=vss}
-T {pulls vctrl to vdd during hold} -40 390 0 0 0.2 0.2 {}
+T {pulls vctrl to vdd while start is high} -40 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l98 lab=rst_n}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l98 lab=start_b}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l99 lab=vctrl}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l100 lab=vdd}
+T {start inverter, minimum size} 160 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l102 lab=start}
+C {devices/lab_pin.sym} 220 530 0 0 {name=l103 lab=start_b}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l104 lab=vdd}
+T {start inverter, minimum size} 360 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 470 0 0 {name=l105 lab=start_b}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l106 lab=start}
+C {devices/lab_pin.sym} 420 530 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l108 lab=vss}
