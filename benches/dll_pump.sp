@@ -1,5 +1,13 @@
 pfd and pump charge against the phase of t32, from the lock point
-.param vctrl_level=0.951
+
+* lock vctrl of each corner, from the lock run at that corner; slow and slow_cold share their
+* rail, so the temperature is read in the control section and sets cold
+.param vctrl_tt=0.95
+.param vctrl_slow=1.09
+.param vctrl_fast=0.95
+.param vctrl_slow_cold=1.10
+.param cold=0
+.param vctrl_level={vdd > 1.9 ? vctrl_fast : (vdd > 1.7 ? vctrl_tt : (cold > 0.5 ? vctrl_slow_cold : vctrl_slow))}
 
 vsup vdd_src 0 {vdd}
 rpkg vdd_src vdd_pkg 0.5
@@ -16,22 +24,40 @@ vt32 t32_src 0 pulse(0 1.2 3n 50p 50p 3.075n 6.25n)
 rt32 t32_src t32 50
 vhold hold_src 0 {vdd}
 rhold hold_src hold_n 50
+vstart start_src 0 0
+rstart start_src start 50
 xs0 t0 vss q0 qb0 tapb0 vddl_dll vddl_dll vss tap_sample
 xs32 t32 vss q32 qb32 tapb32 vddl_dll vddl_cnv vss tap_sample
 
+* tapb0 and tapb32 carry the channel's stop-gate input and tap wire
+xload0p tapb0_load tapb0 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload0n tapb0_load tapb0 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload32p tapb32_load tapb32 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload32n tapb32_load tapb32 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_tapb0 tapb0 vss 4f
+cw_tapb32 tapb32 vss 4f
+
 xpfd tapb0 tapb32 hold_n up dn vddl_dll vss pfd
-xcp up dn vctrl vbuf hold_n vdd vss cp
-xota vctrl vbuf nbias vdd vss ota5t
+xcp up dn vctrl start nbias vdd vss cp
 xbias vdd vddl_dll vss nbias pbias bias_gen
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
-xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 cw_vctrl vctrl vss 30f
-* filter at the corner's lock point
-.ic v(vctrl)={vctrl_level} v(vbuf)={vctrl_level}
+.ic v(vctrl)={vctrl_level}
+
+* the corner is told by its rail and temperature
+btemp temp_probe 0 v=temper
+rtemp temp_probe 0 1meg
 
 .control
 set num_threads=1
-save vctrl vbuf up dn tapb0 tapb32
+op
+if v(temp_probe) < 0
+  alterparam cold = 1
+  reset
+end
+destroy all
+setplot const
+save vctrl up dn tapb0 tapb32 xcp.vidle xcp.pg
 let phases = vector(5) * 15p - 30p
 let rates = vector(5)
 let k = 0
@@ -46,7 +72,8 @@ dowhile k < 5
   meas tran width_dn trig v(dn) val=0.6 rise=8 targ v(dn) val=0.6 fall=8
   let phase_ps = phases[k] * 1e12
   let rate_uv = rates[k]
-  echo "phase_ps $&phase_ps rate_uv_per_cycle $&rate_uv width_up $&width_up width_dn $&width_dn"
+  meas tran vctrl_start find v(vctrl) at=1n
+  echo "phase_ps $&phase_ps rate_uv_per_cycle $&rate_uv width_up $&width_up width_dn $&width_dn vctrl $&vctrl_start"
   destroy all
   let k = k + 1
 end

@@ -14,7 +14,7 @@ rreset reset_src rst_n 50
 
 xreg vdd vss vref_reg vddl_dll vddl_cnv reg12
 xbuf clk clk_l clk_cnt vdd vddl_dll vss clk_buf
-xdll clk_l hold_n tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
+xdll clk_l hold_n start tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
 .include spice/dll.spice
 
 * channel samplers, never clocked, and tapb32 closes the loop
@@ -52,6 +52,14 @@ xs31 t31 vss q31 qb31 tapb31 vddl_dll vddl_cnv vss tap_sample
 xs32 t32 vss q32 qb32 tapb32 vddl_dll vddl_cnv vss tap_sample
 
 * counter clock input, idac4 input on vbuf
+* tapb0 and tapb32 carry the channel's stop-gate input and tap wire, so ref and fb see equal loads
+xload0p tapb0_load tapb0 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload0n tapb0_load tapb0 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload32p tapb32_load tapb32 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload32n tapb32_load tapb32 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_tapb0 tapb0 vss 4f
+cw_tapb32 tapb32 vss 4f
+
 xcnt vss clk_cnt vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 
@@ -69,12 +77,16 @@ alogic [d_clk d_rst_n d_tapb8 d_tapb16 d_tapb24 d_zero d_zero d_zero d_zero d_ze
 aoutputs [d_hold_n] [hold_logic] from_logic
 xdrive_hold hold_logic hold_n vdd vss logic_driver
 .include benches/logic_driver.spice
+
+* the logic has no start output yet, so start is hold_n inverted by a kit driver: high while held
+xstart_p start hold_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_n start hold_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the bridges would cut trtol to 1 for the whole circuit; the analog default is kept
 .option xtrtol=7 klu
 
 .control
 set num_threads=1
-save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n
+save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n start xdll.xcp.vidle
 
 * A cycle starts at each rising clock edge from 300 ns on. The run is checked every 25 ns and
 * stops once the last 12 cycles agree within 0.03 %, inside the 0.5 % band or not; it is locked

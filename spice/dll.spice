@@ -1,41 +1,41 @@
-.subckt dll clk_l hold_n fb tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl vss
+.subckt dll clk_l hold_n start fb tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl vss
 
 * line between its dummies
-xd0 clk_l t0 vctrl vcp vddl vss delay_cell
-xd1 t0 t1 vctrl vcp vddl vss delay_cell
-xd2 t1 t2 vctrl vcp vddl vss delay_cell
-xd3 t2 t3 vctrl vcp vddl vss delay_cell
-xd4 t3 t4 vctrl vcp vddl vss delay_cell
-xd5 t4 t5 vctrl vcp vddl vss delay_cell
-xd6 t5 t6 vctrl vcp vddl vss delay_cell
-xd7 t6 t7 vctrl vcp vddl vss delay_cell
-xd8 t7 t8 vctrl vcp vddl vss delay_cell
-xd9 t8 t9 vctrl vcp vddl vss delay_cell
-xd10 t9 t10 vctrl vcp vddl vss delay_cell
-xd11 t10 t11 vctrl vcp vddl vss delay_cell
-xd12 t11 t12 vctrl vcp vddl vss delay_cell
-xd13 t12 t13 vctrl vcp vddl vss delay_cell
-xd14 t13 t14 vctrl vcp vddl vss delay_cell
-xd15 t14 t15 vctrl vcp vddl vss delay_cell
-xd16 t15 t16 vctrl vcp vddl vss delay_cell
-xd17 t16 t17 vctrl vcp vddl vss delay_cell
-xd18 t17 t18 vctrl vcp vddl vss delay_cell
-xd19 t18 t19 vctrl vcp vddl vss delay_cell
-xd20 t19 t20 vctrl vcp vddl vss delay_cell
-xd21 t20 t21 vctrl vcp vddl vss delay_cell
-xd22 t21 t22 vctrl vcp vddl vss delay_cell
-xd23 t22 t23 vctrl vcp vddl vss delay_cell
-xd24 t23 t24 vctrl vcp vddl vss delay_cell
-xd25 t24 t25 vctrl vcp vddl vss delay_cell
-xd26 t25 t26 vctrl vcp vddl vss delay_cell
-xd27 t26 t27 vctrl vcp vddl vss delay_cell
-xd28 t27 t28 vctrl vcp vddl vss delay_cell
-xd29 t28 t29 vctrl vcp vddl vss delay_cell
-xd30 t29 t30 vctrl vcp vddl vss delay_cell
-xd31 t30 t31 vctrl vcp vddl vss delay_cell
-xd32 t31 t32 vctrl vcp vddl vss delay_cell
-xd33 t32 tend vctrl vcp vddl vss delay_cell
-xsb vctrl vcp vddl vss starve_bias
+xd0 clk_l t0 vbuf vcp vddl vss delay_cell
+xd1 t0 t1 vbuf vcp vddl vss delay_cell
+xd2 t1 t2 vbuf vcp vddl vss delay_cell
+xd3 t2 t3 vbuf vcp vddl vss delay_cell
+xd4 t3 t4 vbuf vcp vddl vss delay_cell
+xd5 t4 t5 vbuf vcp vddl vss delay_cell
+xd6 t5 t6 vbuf vcp vddl vss delay_cell
+xd7 t6 t7 vbuf vcp vddl vss delay_cell
+xd8 t7 t8 vbuf vcp vddl vss delay_cell
+xd9 t8 t9 vbuf vcp vddl vss delay_cell
+xd10 t9 t10 vbuf vcp vddl vss delay_cell
+xd11 t10 t11 vbuf vcp vddl vss delay_cell
+xd12 t11 t12 vbuf vcp vddl vss delay_cell
+xd13 t12 t13 vbuf vcp vddl vss delay_cell
+xd14 t13 t14 vbuf vcp vddl vss delay_cell
+xd15 t14 t15 vbuf vcp vddl vss delay_cell
+xd16 t15 t16 vbuf vcp vddl vss delay_cell
+xd17 t16 t17 vbuf vcp vddl vss delay_cell
+xd18 t17 t18 vbuf vcp vddl vss delay_cell
+xd19 t18 t19 vbuf vcp vddl vss delay_cell
+xd20 t19 t20 vbuf vcp vddl vss delay_cell
+xd21 t20 t21 vbuf vcp vddl vss delay_cell
+xd22 t21 t22 vbuf vcp vddl vss delay_cell
+xd23 t22 t23 vbuf vcp vddl vss delay_cell
+xd24 t23 t24 vbuf vcp vddl vss delay_cell
+xd25 t24 t25 vbuf vcp vddl vss delay_cell
+xd26 t25 t26 vbuf vcp vddl vss delay_cell
+xd27 t26 t27 vbuf vcp vddl vss delay_cell
+xd28 t27 t28 vbuf vcp vddl vss delay_cell
+xd29 t28 t29 vbuf vcp vddl vss delay_cell
+xd30 t29 t30 vbuf vcp vddl vss delay_cell
+xd31 t30 t31 vbuf vcp vddl vss delay_cell
+xd32 t31 t32 vbuf vcp vddl vss delay_cell
+xd33 t32 tend vbuf vcp vddl vss delay_cell
+xsb vbuf vcp vddl vss starve_bias
 
 * the end dummy drives the input of one more stage, as every stage of the line does
 xendn vss tend vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -46,7 +46,7 @@ xs0 t0 vss q0 qb0 tapb0 vddl vddl vss tap_sample
 
 * loop
 xpfd tapb0 fb hold_n up dn vddl vss pfd
-xcp up dn vctrl vbuf hold_n vdd vss cp
+xcp up dn vctrl start nbias vdd vss cp
 xota vctrl vbuf nbias vdd vss ota5t
 xbias vdd vddl vss nbias pbias bias_gen
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
@@ -54,6 +54,7 @@ xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
 * wire estimates, about 0.1 fF per um of met1, dropped once the line is drawn
 cw_vctrl vctrl vss 30f
 cw_vcp vcp vss 30f
+cw_vbuf vbuf vss 30f
 cw_t0 t0 vss 2f
 cw_t1 t1 vss 2f
 cw_t2 t2 vss 2f

@@ -11,7 +11,11 @@ xclk clk clk_l clk_cnt vdd vddl_dll vss clk_buf
 xhit hit hit_l vdd vddl_cnv vss hit_buf
 
 * master DLL, its pfd fed back from the sampler at t32
-xdll clk_l hold_n tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
+xdll clk_l hold_n dll_start tapb32 tapb0 vctrl vbuf t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd vddl_dll vss dll
+
+* the logic has no start output yet, so the pump's start-up pull-up takes hold_n inverted
+xdll_start_p dll_start hold_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdll_start_n dll_start hold_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tap samplers; an odd tap falls with the rising wave, so its outputs are swapped
 xsample1 t1 sclk qbn1 qn1 tapb1 vddl_dll vddl_cnv vss tap_sample

@@ -7,58 +7,122 @@ E {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=dn}
 C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=vctrl}
-C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=vbuf}
-C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=rst_n}
+C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=start}
+C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=nbias}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-T {starve replica, long for matching} -40 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=pg}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=vctrl}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vss}
-T {wide, low vsg leaves headroom} 160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M2 W=24 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -330 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 lab=pg}
-C {devices/lab_pin.sym} 220 -270 0 0 {name=l7 lab=pg}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l8 lab=vdd}
-T {saturated with vctrl near vdd} 360 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M3 W=24 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l10 lab=pg}
-C {devices/lab_pin.sym} 420 -270 0 0 {name=l11 lab=sp}
+T {up source, wide so its vsg leaves headroom} -40 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 W=24 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=pg}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=sp}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
+T {down sink, tracks the starve current} 160 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M4 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -330 0 0 {name=l5 lab=sn}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 lab=vctrl}
+C {devices/lab_pin.sym} 220 -270 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l8 lab=vss}
+T {up switch into vctrl} 360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l9 lab=sp}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l10 lab=up3}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l11 lab=vctrl}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l12 lab=vdd}
-T {sink trimmed for its lower drain} 560 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M4 W=1.55 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -330 0 0 {name=l13 lab=sn}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l14 lab=vctrl}
-C {devices/lab_pin.sym} 620 -270 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 620 -300 0 0 {name=l16 lab=vss}
-T {wide, small drop at slow_cold} 760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=l17 lab=sp}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 lab=up3}
-C {devices/lab_pin.sym} 820 -270 0 0 {name=l19 lab=vctrl}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l20 lab=vdd}
-T {idle path, same as the switch} 960 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M6 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -330 0 0 {name=l21 lab=sp}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l22 lab=up4}
-C {devices/lab_pin.sym} 1020 -270 0 0 {name=l23 lab=vbuf}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l24 lab=vdd}
-T {dn switch out of vctrl} 1160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M7 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -330 0 0 {name=l25 lab=vctrl}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l26 lab=dn2}
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l27 lab=sn}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l28 lab=vss}
-T {idle path out of vbuf} 1360 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -330 0 0 {name=l29 lab=vbuf}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l30 lab=dn3}
-C {devices/lab_pin.sym} 1420 -270 0 0 {name=l31 lab=sn}
-C {devices/lab_pin.sym} 1420 -300 0 0 {name=l32 lab=vss}
+T {idle path into the replica node} 560 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l13 lab=sp}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l14 lab=up4}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l15 lab=vidle}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l16 lab=vdd}
+T {down switch out of vctrl} 760 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=M7 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l17 lab=vctrl}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 lab=dn2}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=l19 lab=sn}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l20 lab=vss}
+T {idle path out of the replica node} 960 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=l21 lab=vidle}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l22 lab=dn3}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l23 lab=sn}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l24 lab=vss}
+T {replica of the up source} 1160 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M9 W=24 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l26 lab=pg}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l27 lab=spr}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l28 lab=vdd}
+T {replica up switch, held on} 1360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -330 0 0 {name=l29 lab=spr}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1420 -270 0 0 {name=l31 lab=vidle}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l32 lab=vdd}
+T {start-up pull-up, full vdd on vctrl} -40 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l98 lab=start_b}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l99 lab=vctrl}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l100 lab=vdd}
+T {start inverter, minimum size} 160 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l102 lab=start}
+C {devices/lab_pin.sym} 220 530 0 0 {name=l103 lab=start_b}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l104 lab=vdd}
+T {start inverter, minimum size} 360 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 470 0 0 {name=l105 lab=start_b}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l106 lab=start}
+C {devices/lab_pin.sym} 420 530 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l108 lab=vss}
+T {replica down switch, held on} 560 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 470 0 0 {name=l109 lab=vidle}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 620 530 0 0 {name=l111 lab=snr}
+C {devices/lab_pin.sym} 620 500 0 0 {name=l112 lab=vss}
+T {replica of the down sink} 760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M12 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 470 0 0 {name=l113 lab=snr}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l114 lab=vctrl}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l116 lab=vss}
+T {error amplifier, vidle side} 960 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=M13 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 470 0 0 {name=l117 lab=da}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l118 lab=vidle}
+C {devices/lab_pin.sym} 1020 530 0 0 {name=l119 lab=tail}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l120 lab=vss}
+T {error amplifier, vctrl side} 1160 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l121 lab=pg}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l122 lab=vctrl}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l123 lab=tail}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l124 lab=vss}
+T {mirror load} 1360 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 500 0 0 {name=M15 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l126 lab=da}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=l127 lab=da}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l128 lab=vdd}
+T {mirror load} 1560 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=M16 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 0 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l130 lab=da}
+C {devices/lab_pin.sym} 1620 530 0 0 {name=l131 lab=pg}
+C {devices/lab_pin.sym} 1620 500 0 0 {name=l132 lab=vdd}
+T {tail, half the bias_gen reference} 1760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M17 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 470 0 0 {name=l133 lab=tail}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l134 lab=nbias}
+C {devices/lab_pin.sym} 1820 530 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1820 500 0 0 {name=l136 lab=vss}
+T {miller cap, splits the pg and vidle poles} 1960 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 470 0 0 {name=l137 lab=pg}
+C {devices/lab_pin.sym} 2000 530 0 0 {name=l138 lab=vidle}
 T {hvt keeps the ratioed current low} 1560 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -300 0 0 {name=Mup1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -330 0 0 {name=l33 lab=vdd}
@@ -155,9 +219,3 @@ C {devices/lab_pin.sym} 2220 70 0 0 {name=l93 lab=dn4}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l94 lab=dn3}
 C {devices/lab_pin.sym} 2220 130 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l96 lab=vss}
-T {pulls vctrl to vdd during hold} -40 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l98 lab=rst_n}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l99 lab=vctrl}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l100 lab=vdd}

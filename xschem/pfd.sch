@@ -239,3 +239,123 @@ C {devices/lab_pin.sym} 220 870 0 0 {name=l149 lab=rst2}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l150 lab=armed}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l152 lab=vss}
+T {keeps xu while up is high} 360 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=Mu9 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l153 lab=xu1}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l154 lab=yu}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l155 lab=xu}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l156 lab=vddl}
+T {weak, loses the race to the yu evaluation} 560 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=Mu10 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 0 {name=l157 lab=xu}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l158 lab=yu}
+C {devices/lab_pin.sym} 620 930 0 0 {name=l159 lab=xu2}
+C {devices/lab_pin.sym} 620 900 0 0 {name=l160 lab=vss}
+T {weak, loses the race to the yu evaluation} 760 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mu11 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l161 lab=xu2}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l162 lab=refi}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l164 lab=vss}
+T {keeps yu high before evaluation} 960 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=Mu12 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 870 0 0 {name=l165 lab=vddl}
+C {devices/lab_pin.sym} 980 900 0 0 {name=l166 lab=refi}
+C {devices/lab_pin.sym} 1020 930 0 0 {name=l167 lab=yu2}
+C {devices/lab_pin.sym} 1020 900 0 0 {name=l168 lab=vddl}
+T {keeps yu high before evaluation} 1160 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=Mu13 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l169 lab=yu2}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l170 lab=up}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l171 lab=yu}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l172 lab=vddl}
+T {keeps yu low until reset} 1360 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 900 0 0 {name=Mu14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 870 0 0 {name=l173 lab=yu}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l174 lab=up}
+C {devices/lab_pin.sym} 1420 930 0 0 {name=l175 lab=yu1}
+C {devices/lab_pin.sym} 1420 900 0 0 {name=l176 lab=vss}
+T {keeps xd while dn is high} 1560 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 900 0 0 {name=Md9 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l177 lab=xd1}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l178 lab=yd}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l179 lab=xd}
+C {devices/lab_pin.sym} 1620 900 0 0 {name=l180 lab=vddl}
+T {weak, loses the race to the yd evaluation} 1760 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=Md10 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 870 0 0 {name=l181 lab=xd}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l182 lab=yd}
+C {devices/lab_pin.sym} 1820 930 0 0 {name=l183 lab=xd2}
+C {devices/lab_pin.sym} 1820 900 0 0 {name=l184 lab=vss}
+T {weak, loses the race to the yd evaluation} 1960 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=Md11 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l185 lab=xd2}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l186 lab=fbi}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l187 lab=vss}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l188 lab=vss}
+T {keeps yd high before evaluation} 2160 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 900 0 0 {name=Md12 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 870 0 0 {name=l189 lab=vddl}
+C {devices/lab_pin.sym} 2180 900 0 0 {name=l190 lab=fbi}
+C {devices/lab_pin.sym} 2220 930 0 0 {name=l191 lab=yd2}
+C {devices/lab_pin.sym} 2220 900 0 0 {name=l192 lab=vddl}
+T {keeps yd high before evaluation} -40 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=Md13 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l193 lab=yd2}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l194 lab=dn}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l195 lab=yd}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l196 lab=vddl}
+T {keeps yd low until reset} 160 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=Md14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l197 lab=yd}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=l198 lab=dn}
+C {devices/lab_pin.sym} 220 1330 0 0 {name=l199 lab=yd1}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l200 lab=vss}
+T {keeps xa once the first ref edge is seen} 360 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1300 0 0 {name=Ma9 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l201 lab=xa1}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l202 lab=ya}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l203 lab=xa}
+C {devices/lab_pin.sym} 420 1300 0 0 {name=l204 lab=vddl}
+T {weak, loses the race to the ya evaluation} 560 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=Ma10 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l205 lab=xa}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l206 lab=ya}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l207 lab=xa2}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l208 lab=vss}
+T {weak, loses the race to the ya evaluation} 760 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=Ma11 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l209 lab=xa2}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l210 lab=refi}
+C {devices/lab_pin.sym} 820 1330 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l212 lab=vss}
+T {keeps ya high until the ref edge ends} 960 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1300 0 0 {name=Ma12 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1270 0 0 {name=l213 lab=vddl}
+C {devices/lab_pin.sym} 980 1300 0 0 {name=l214 lab=refi}
+C {devices/lab_pin.sym} 1020 1330 0 0 {name=l215 lab=ya2}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l216 lab=vddl}
+T {keeps ya high until the ref edge ends} 1160 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1300 0 0 {name=Ma13 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l217 lab=ya2}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l218 lab=armed}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l219 lab=ya}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l220 lab=vddl}
+T {keeps ya low once armed} 1360 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1300 0 0 {name=Ma14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1270 0 0 {name=l221 lab=ya}
+C {devices/lab_pin.sym} 1380 1300 0 0 {name=l222 lab=armed}
+C {devices/lab_pin.sym} 1420 1330 0 0 {name=l223 lab=ya1}
+C {devices/lab_pin.sym} 1420 1300 0 0 {name=l224 lab=vss}
+T {gives fbi the arming keeper load of refi} 1560 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=Mf3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1270 0 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 1580 1300 0 0 {name=l226 lab=fbi}
+C {devices/lab_pin.sym} 1620 1330 0 0 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 1620 1300 0 0 {name=l228 lab=vss}
+T {gives fbi the arming keeper load of refi} 1760 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1300 0 0 {name=Mf4 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1270 0 0 {name=l229 lab=vddl}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l230 lab=fbi}
+C {devices/lab_pin.sym} 1820 1330 0 0 {name=l231 lab=vddl}
+C {devices/lab_pin.sym} 1820 1300 0 0 {name=l232 lab=vddl}
