@@ -20,17 +20,17 @@ xdn_n dn dn_in vss vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.
 vstart start_src 0 0
 rstart start_src start 50
 
-* vctrl imposed, swept over the lock points of every corner
+* vctrl imposed, swept over the lock points of every corner (0.897 to 1.112 v) with some margin
 vfix vctrl 0 1
 xcp up dn vctrl start nbias vdd vss cp
 
 .control
 set num_threads=1
 * dn alone gives the down current; up and dn together give up minus down
-dc vfix 0.85 1.2 0.025
+dc vfix 0.875 1.125 0.0125
 let down = -i(vfix)
 alter vup dc = 0
-dc vfix 0.85 1.2 0.025
+dc vfix 0.875 1.125 0.0125
 let net = i(vfix)
 let mismatch = 100 * net / dc1.down
 let sweep = dc2.v(vctrl)

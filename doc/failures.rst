@@ -368,3 +368,56 @@ operating point, it converged and vctrl rose 2.8 mV. The channel deck still hold
 state from the operating point; moving it to 1 ps after time 0 and running the corners again is
 on signoff/pending.
 
+
+Pump up current below its down current at slow_cold
+---------------------------------------------------
+
+The earlier pump mirrored its up current from a copy of the sink and steered its idle current
+into vbuf. At slow_cold the down current exceeded the up current by 6 to 7 %, because source and
+sink worked at different drain voltages and the sink had been widened to fit tt, and vbuf sat 14
+to 21 mV below vctrl, so the up switch's source node took charge from vctrl at each turn-on. The
+lock run settled at +0.56 to +0.58 %. cp now holds a replica of the switched branch (source, both
+switches held on, sink) at vctrl with an error amplifier on the source gate, and the steered-off
+current goes to the replica's node (vidle), never to vbuf. No width differs between the switched
+branch and its replica. In the cp_match bench up and down agree within 0.63 % at tt, 0.25 % at
+fast and 1.6 % at slow over 0.85 to 1.2 V of vctrl. At slow_cold they agree within 0.75 % up to
+the lock point of 1.11 V, but the source runs out of headroom above it (1.5 % at 1.15 V).
+
+Up switch cutting its own pulse
+-------------------------------
+
+With the replica bias in place, the pump bench still gave +13.3 ps at tt and +29.5 ps at
+slow_cold (vctrl 0.95 and 1.10 V). The up switch is a PMOS whose source sits near vctrl, so it
+conducts only once its gate has fallen to about 0.5 V, late in an edge that the 4 um switch
+slowed, and the up pulse lost time at both ends. The three PMOS switches (up, idle and the
+replica's) went to 1.5 um, which gave +4.8 and +9.7 ps, and then to 1 um, which gave +2.0 and
+-3.4 ps. The replica's switch must keep the up switch's width, so the cost falls on the current
+match at the top of the slow_cold range above.
+
+pfd nodes with no DC path
+-------------------------
+
+The pfd's evaluate and arming nodes (xu, yu, xd, yd, xa, ya) were dynamic. With hold_n high they
+floated in some static input states (yu with ref high, xa with ref low), and at -40 C the
+operating point stopped with 'timestep too small'. Each of them is now a static gate. xu, xd and
+xa take a feedback pull-up from yu, yd or ya beside their input PMOS and a weak pull-down
+(two 0.42/1 um NMOS) gated by the same node and by the inverted input, so in the hold state
+they form a latch with the next node. The weak pull-down races the evaluation of the next node
+at each input edge and must stay far weaker than the evaluate pair. yu, yd and ya take a pull-up
+through the inverted input and their own output (up, dn or armed), and a pull-down from that
+output beside the input NMOS, so they hold their level without contention. fbi carries dummy
+gates for the two that the arming keeper adds to refi.
+
+Lock guard restart at slow and slow_cold
+----------------------------------------
+
+At slow and slow_cold the lock runs of commit f92b2bb locked in 0.99 and 0.91 us, but only after
+the lock guard had restarted the DLL once (vctrl back at the rail around cycle 32). A development
+copy of the slow_cold lock deck, run to 650 ns with its waveforms written (build/work, not
+committed), showed two causes. vbuf, which now starves the line, only starts to rise once the
+regulated rail is up and slews at about 13 V/us, so it had reached 1.31 V when hold_n rose at
+365 ns and the line left its hold slower than its shortest delay. Above about 1.25 V of vctrl at
+a 1.62 V supply the pump's replica can't reach vctrl, so vidle fell to 0.25 to 0.63 V and the
+error amplifier drove pg to 0.06 V, and until it recovers the up current is not matched to the
+down current. Both are confined to the acquisition from the rail; the settled loop is not
+affected. The restart costs about 0.4 us of lock time.

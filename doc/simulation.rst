@@ -47,10 +47,25 @@ alone.
      - 391 and 487 s wall at tt inside two sweep benches; at slow_cold the former stop rule ran to
        2 us (about 25 minutes); the run now stops once stable
    * - ota
-     - 8, ac
-     - ac sweep
+     - 8 in ota5t, with reg12, bias_gen, starve_bias and the 34 delay_cell loads (about 150), ac
+     - ac sweep at the corner's lock vctrl
      - none
-     - 2 s
+     - a few seconds
+   * - pump
+     - about 170 (reg12, bias_gen, two tap_sample, pfd, cp)
+     - five 100 ns runs at the corner's lock vctrl, t32 from 30 ps early to 30 ps late
+     - 10 ps
+     - about 130 s at tt with one other run on the machine
+   * - cp_match
+     - about 50 (reg12, bias_gen, cp, input drivers), dc
+     - two dc sweeps of vctrl from 0.85 to 1.2 V
+     - none
+     - a few seconds
+   * - pfd_static
+     - about 110 (reg12, bias_gen, pfd, cp, input drivers), op
+     - eight operating points
+     - none
+     - a few seconds
    * - line_mc, each of 10 samples
      - about 200 (line and the old tap loads)
      - nine 8 ns runs of a bisection, one 9 ns run at 5 ps

@@ -20,7 +20,7 @@ replica line for the 24.4 ps fine step. The code is
  pfd: tapb0 against tapb32 (identical tap_sample buffers) --> cp --> vctrl (MIM)
  hit --> hit_buf --> edge_select ready latch --> sclk --> tap_sample x32 (dual rail) --> front finder
  edge_select: stop = edge of tap j+2, flag of the stop gate that passed it --> start, stop
- vctrl --> ota5t --> vbuf --> idac4 (trim[3:0], Rcal, MIM) --> vrep --> replica control
+ vctrl --> ota5t --> vbuf --> line starve gates and starve_bias, and idac4 (trim[3:0], Rcal, MIM) --> vrep --> replica control
  ta_core: ring A (behind start), ring B (at stop), XOR enable on vdd, 24-stage gated line --> fine[23:0]
  ta_ctrl: pass counter, idle latch, done, rearm; clear from figdal_ctrl
  done loads the flags, fine, cnt_r, cnt_f into figdal_code --> code[9:0], valid
