@@ -17,19 +17,19 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=pg}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=sp}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
-T {down sink, tracks the starve current} 160 -410 0 0 0.2 0.2 {}
+T {down sink, long like the starve devices it tracks} 160 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M4 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l5 lab=sn}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 lab=vctrl}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l8 lab=vss}
-T {up switch into vctrl} 360 -410 0 0 0.2 0.2 {}
+T {up switch into vctrl, narrow so that its gate edge stays sharp} 360 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l9 lab=sp}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l10 lab=up3}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l11 lab=vctrl}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l12 lab=vdd}
-T {idle path into the replica node} 560 -410 0 0 0.2 0.2 {}
+T {idle path into the replica node, as the up switch} 560 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l13 lab=sp}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l14 lab=up4}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1220 -330 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l26 lab=pg}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l27 lab=spr}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l28 lab=vdd}
-T {replica up switch, held on} 1360 -410 0 0 0.2 0.2 {}
+T {replica up switch, held on, as the up switch} 1360 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l29 lab=spr}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l30 lab=vss}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 420 470 0 0 {name=l105 lab=start_b}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l106 lab=start}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l108 lab=vss}
-T {replica down switch, held on} 560 390 0 0 0.2 0.2 {}
+T {replica down switch, held on, as the down switch} 560 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l109 lab=vidle}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l110 lab=vdd}
@@ -89,13 +89,13 @@ C {devices/lab_pin.sym} 820 470 0 0 {name=l113 lab=snr}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l114 lab=vctrl}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l116 lab=vss}
-T {error amplifier, vidle side} 960 390 0 0 0.2 0.2 {}
+T {error amplifier, low-vt pair at the vctrl common mode} 960 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=M13 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 470 0 0 {name=l117 lab=da}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l118 lab=vidle}
 C {devices/lab_pin.sym} 1020 530 0 0 {name=l119 lab=tail}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l120 lab=vss}
-T {error amplifier, vctrl side} 1160 390 0 0 0.2 0.2 {}
+T {error amplifier, low-vt pair at the vctrl common mode} 1160 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l121 lab=pg}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l122 lab=vctrl}
