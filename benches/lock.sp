@@ -52,6 +52,14 @@ xs31 t31 vss q31 qb31 tapb31 vddl_dll vddl_cnv vss tap_sample
 xs32 t32 vss q32 qb32 tapb32 vddl_dll vddl_cnv vss tap_sample
 
 * counter clock input, idac4 input on vbuf
+* tapb0 and tapb32 carry the channel's stop-gate input and tap wire, so ref and fb see equal loads
+xload0p tapb0_load tapb0 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload0n tapb0_load tapb0 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload32p tapb32_load tapb32 vddl_cnv vddl_cnv sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload32n tapb32_load tapb32 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_tapb0 tapb0 vss 4f
+cw_tapb32 tapb32 vss 4f
+
 xcnt vss clk_cnt vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 
@@ -70,12 +78,13 @@ aoutputs [d_hold_n d_dll_start] [hold_logic start_logic] from_logic
 xdrive_hold hold_logic hold_n vdd vss logic_driver
 xdrive_start start_logic dll_start vdd vss logic_driver
 .include benches/logic_driver.spice
+
 * the bridges would cut trtol to 1 for the whole circuit; the analog default is kept
 .option xtrtol=7 klu
 
 .control
 set num_threads=1
-save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n xreg.cascode
+save t0 t1 t2 t3 t32 vddl_dll vddl_cnv vctrl vbuf hold_n dll_start xreg.cascode xdll.xcp.vidle
 
 * A cycle starts at each rising clock edge from 300 ns on. The run is checked every 25 ns and
 * stops once the last 12 cycles agree within 0.03 %, inside the 0.5 % band or not; it is locked
