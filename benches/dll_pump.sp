@@ -88,10 +88,15 @@ dowhile k < 4
   end
   let k = k + 1
 end
-if found = 1
-  echo "zero_charge_phase_ps = $&zero_ps"
-else
-  echo "no zero-charge phase within 30 ps"
+* outside the sweep, a straight line through the two end points nearest the zero
+if found = 0
+  let k = 0
+  if rates[0] * (rates[1] - rates[0]) < 0
+    let k = 3
+  end
+  let zero_ps = (phases[k] - rates[k] * (phases[k + 1] - phases[k]) / (rates[k + 1] - rates[k])) * 1e12
+  echo "zero-charge phase outside the sweep, extrapolated from its end"
 end
+echo "zero_charge_phase_ps = $&zero_ps"
 .endc
 .end
