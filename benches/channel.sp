@@ -52,9 +52,6 @@ xdrive_clear clear_logic clear_n vdd 0 logic_driver
 .control
 set num_threads=1
 save v(valid) v(xdut.clear) v(hold_n) v(xdut.vddl_cnv) v(xdut.vddl_dll) v(xdut.vctrl) v(xdut.hit_l) v(xdut.sclk) v(xdut.start) v(xdut.stop) v(xdut.done) v(xdut.rearm) v(xdut.busy)
-* gmin and source stepping never converge on this circuit and cost minutes, so the operating
-* point comes straight from a transient with the sources held
-optran 0 0 0 100n 10u 0
 tran 2p @TSTOP@ 0 @MAXSTEP@
 meas tran vddl_cnv_v find v(xdut.vddl_cnv) at=@QUIET@
 meas tran vddl_dll_v find v(xdut.vddl_dll) at=@QUIET@

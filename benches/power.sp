@@ -40,9 +40,6 @@ xlogic clk rst_n tapb8_h tapb16_h tapb24_h done_h busy_h @FLAGS@ @FINE@ cnt_r_h1
 .control
 set num_threads=1
 save v(valid) v(missed) v(xdut.vddl_cnv) v(xdut.vddl_dll) i(vsupply) i(vlogic) i(vref)
-* gmin and source stepping never converge on this circuit and cost minutes, so the operating
-* point comes straight from a transient with the sources held
-optran 0 0 0 100n 10u 0
 tran 2p @TSTOP@ 0 @MAXSTEP@
 meas tran supply_avg avg i(vsupply) from=@FROM@ to=@TO@
 meas tran logic_avg avg i(vlogic) from=@FROM@ to=@TO@

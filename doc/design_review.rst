@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, a second reading of it added four cases, the
-first circuit was reviewed as netlists and runs, and the revised plan was read once more. Each row
+first circuit was reviewed as netlists and runs, the revised plan was read once more, and the
+channel that converts at tt was reviewed as netlists and runs with its plan revised again. Each row
 gives the failing case, its severity, the fix in this design and the run that covers it. A run
 named here is part of ``make test`` unless the row says otherwise, and a row that says pending is
 listed in signoff/pending.
@@ -256,6 +257,109 @@ Review of the revised plan
      - Lock runs stop once settled, hits are split over parallel runs, and the sign-off run is
        budgeted at 320 core-minutes and 60 minutes of wall time.
      - doc/simulation.rst.
+
+Review of the channel that converts at tt
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 28
+     - major
+     - The sweep stepped 16.5 LSB from a front, so all 16 hits fired odd fronts, and tapb8, 16
+       and 24 carried the lock guard's shifters.
+     - The sweep's first hit sits 7 LSB after the clock front, so its fine position crosses a
+       stage boundary halfway and the hits fire fronts of both parities. Equal tap-copy loads are
+       not built yet.
+     - sweep, whose command log prints each code's front and fine count; the tap copies are pending
+       (front_end_tap_loads).
+   * - 29
+     - major
+     - At slow_cold the pump's down current exceeded its up current by 6 to 7 % and its idle
+       current loaded vbuf, so the DLL settled at +0.58 %.
+     - cp holds a replica of its switched branch at vctrl with an error amplifier of its own, and
+       its idle current goes to the replica's node. Source and sink have equal widths.
+     - lock at every corner; pump (zero-charge phase within 10 ps), cp_match (within 1 %) and
+       pfd_static at every corner, rows of the project's own; the planted fault
+       pump_up_switch_wide.
+   * - 30
+     - blocker
+     - The channel runs at fast and slow_cold stopped in their transient operating point, because
+       released pfd nodes had no DC path at -40 C.
+     - Every output of the logic that holds a block is low while held, so the pfd, the counter,
+       the front end and the pump's pull-up enter the operating point held and are released after
+       time 0; the pfd's nodes are static gates; the plain operating point converges.
+     - sweep and ripple at fast and slow_cold; pfd_static.
+   * - 31
+     - blocker
+     - Against the DLL stage the fine slope gave a gain of 9.36, and the gated replica stage ran at
+       0.82 to 1.71 times the DLL stage over corners.
+     - Not repaired. One attempt with rail switches in delay_cell is recorded in
+       doc/failures.rst.
+     - ta at every corner; pending (ta_gain).
+   * - 32
+     - major
+     - idac4 was not monotonic, could only speed the replica up, and reached 2 mV at slow and
+       slow_cold.
+     - Not repaired; a bipolar DAC was tried and missed the step and range (doc/failures.rst).
+     - pending (trim_corners).
+   * - 33
+     - major
+     - The power run printed one total of 2.75 mW, of which about 0.9 mW was not located.
+     - Not repaired; the power bench does not meter blocks yet.
+     - pending (power, power_metering).
+   * - 34
+     - blocker
+     - The channel run had 2,140 MOSFETs, spent 100 ns settling from its operating point, and each
+       lock run inside a channel bench took 6 to 8 minutes.
+     - Channel runs start from the lock run's vctrl, rails and reg12's cascode gate with the first
+       hit 30 ns in, and the lock run inside a channel bench loads 28 taps with the samplers' tap
+       buffers alone. The MOSFET count is not reduced yet.
+     - doc/simulation.rst; pending (mosfet_budget, simulation_budget).
+   * - 35
+     - major
+     - edge_select.sch and ta_core.sch are flat sheets written by a program that is not committed.
+     - Not repaired.
+     - pending (sheets_from_slices).
+   * - 36
+     - blocker
+     - A shared gated rail keeps about 80 % of a stage's speed through a gap, so a pass carries
+       w + 0.8 (781 ps - w).
+     - Not repaired; the attempt with rail switches in delay_cell drifted 16 to 50 mV/ns when held
+       (doc/failures.rst).
+     - pending (ta_gain).
+   * - 37
+     - blocker
+     - Replica error of about 36 % against a trim of 10.5 %, with the follower offset outside the
+       loop and the pump's idle current on vbuf.
+     - The line's starve bias takes vbuf, so the follower offset is inside the loop, and the pump's
+       idle current no longer touches vbuf. The trim is not rebuilt.
+     - lock and ota at every corner; pending (trim_corners, ta_gain).
+   * - 38
+     - major
+     - tapb8, 16 and 24 also feed the guard and tapb32 the pfd, so fronts 6, 14, 22 and 30 stop
+       10 to 30 ps late.
+     - Not repaired in the channel; an attempt in a development branch is recorded in
+       doc/failures.rst.
+     - pending (front_end_tap_loads).
+   * - 39
+     - major
+     - The device and run budgets did not close (about 2,000 MOSFETs, sign-off about 450
+       core-minutes).
+     - As for finding 34.
+     - doc/simulation.rst; pending (mosfet_budget, simulation_budget).
+   * - 40
+     - major
+     - Every uA on a regulated rail costs 1.8 V at the pin, so the blocks' shares came to about
+       1.5 mW before the unlocated 0.9 mW.
+     - Not repaired.
+     - pending (power).
 
 Departures from the plan
 ------------------------

@@ -368,6 +368,15 @@ operating point, it converged and vctrl rose 2.8 mV. The channel deck still hold
 state from the operating point; moving it to 1 ps after time 0 and running the corners again is
 on signoff/pending.
 
+The repair enters the operating point with every state-holding block held instead. Each output
+of figdal_ctrl that holds a block is active low or idle low (hold_n for the pfd, count_rst_n for
+the counter, clear_n for the front end and the time amplifier, dll_start for the pump's pull-up,
+which now has a pin of its own), so the bridges' low level before the logic's first event is the
+held state. The bench's logic starts at the end of its hold and releases the pfd at the first
+clock edge (1.4 ns at tt) with the pull-up off, and clear_n rises two cycles later. In a
+development sweep at tt (commit 6cffdf4, the pump before its replica bias) vctrl moved by 0.1 mV
+in the first 3 ns, against the 22 mV kick of the earlier bench.
+
 
 Pump up current below its down current at slow_cold
 ---------------------------------------------------
@@ -421,3 +430,61 @@ a 1.62 V supply the pump's replica can't reach vctrl, so vidle fell to 0.25 to 0
 error amplifier drove pg to 0.06 V, and until it recovers the up current is not matched to the
 down current. Both are confined to the acquisition from the rail; the settled loop is not
 affected. The restart costs about 0.4 us of lock time.
+
+Transient operating point running on
+------------------------------------
+
+With the replica-biased pump and the static pfd merged, every channel run of a development sweep
+(tt and slow_cold, commit 32c0687) stayed in its transient operating point (``optran 0 0 0 100n
+10u 0``) for over 20 minutes of one core without finishing, where the same deck with the earlier
+pump had left it within about a minute. The plain operating point of the same deck converged by
+dynamic gmin stepping within a few seconds, now that the pfd, the counter and the front end enter
+it held, and a 20 ns run from it showed vctrl within 1.7 mV and the pump's replica node settling
+after the release. The channel and power decks take the plain operating point. Which node kept the
+transient operating point from settling was not found.
+
+Time amplifier stage with rail switches, not adopted
+----------------------------------------------------
+
+A development branch put a switch on each rail of delay_cell, between the starve devices and the
+inverter, so that the gated line could be delay_cell itself. The figures below come from that
+branch's stage, lock, trim and line_mc benches run through ``signoff sim`` at the corner named;
+the branch is not part of the repository. The switches set the delay as much
+as the starve devices do: at tt (vctrl 0.9516 V) switches of 40/0.35 and 20/0.15 um gave a stage
+of 130 ps, 8/0.35 and 3/0.15 um 197 ps, and with the narrow pair slow_cold could not lock (vctrl at
+the rail, line 21 % long). With 20/0.35 and 6/0.15 um the DLL locked at every corner it was run
+at, but rise and fall at tt were 214 and 189 ps, and line_mc rose to 3.24 to 3.59 LSB against 3 LSB.
+A stage held at mid-rail drifted 16 to 50 mV/ns and stepped by 140 to 400 mV as the enable edges
+coupled into the floating source nodes; the 8/0.35 and 3/0.15 um pair held within 1 mV. The stage
+against the DLL stage before trim was 1.004, 0.938 and 0.972 at tt, fast and slow_cold, which meets
+the 5 % budget. The rebuilt ta_core was never simulated, so this attempt gives no ta_gain figure.
+The switch must sit where its junctions are not charged from the inverter at each edge (for
+example outside the starve devices), and rise and fall must be balanced again before the line
+can carry it.
+
+Bipolar trim DAC, not adopted
+-----------------------------
+
+In the same branch idac4 first added (code - 8) unit currents through Rcal to vbuf. The replica
+stage does not follow vrep linearly, so at tt the steps ran from 2.68 % of the stage at code 0 to
+0.89 % at code 15. A current-domain version, which adds unit currents to a starve-type reference
+diode whose voltage is vrep, gave 1.90 % to 0.85 % at tt, and over corners the largest step spread
+from 2.68 % at fast to 0.56 % at slow_cold (range 3.5 % slower and 1.8 % faster there), against a
+step of at most 1.5 % and a range of 6 % either way. A unit's share must follow the corner's delay
+sensitivity, which a fixed reference does not give.
+
+Lean edge_select, not adopted
+-----------------------------
+
+A development branch (its seam and lock benches through ``signoff sim``, not part of the
+repository) redrew edge_select around one slice of seven MOSFETs (a stacked stop gate of
+three low-Vt PMOS on qn(k-1), qbn(k) and the edge of tapb(k+2), a weak hold and a flag), 317
+MOSFETs against 492, with a start path copied from an even front's stop path, and every tap copy
+driving its stop gate and one load of the pfd input's size. In its seam bench it converted 12 of
+12 hits at tt and fast, but at slow three snapshots held two fronts and set two flags, and at
+slow_cold a flag was still set when the next hit came, so the stop bus stayed low and the front
+end stopped after three hits. The copied start path did not hold the residue constant: the
+residue read 239 ps longer than the tap interval at tt, 199 ps at fast and 283 to 304 ps at
+slow_cold, because the tap buffer takes 240 ps from a tap edge of 164 ps slew while the start copy
+takes 86 ps from the sharp hit_l, and an odd front passes one more inverter (115 ps). The start
+copy needs the slew of a line tap, and the flag's hold should be released by rearm directly.

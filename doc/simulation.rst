@@ -10,18 +10,26 @@ signoff.
 Operating point
 ---------------
 
-On the whole channel, gmin stepping and source stepping both fail and ngspice falls back to a
-transient operating point; in one two-hit run under load the failed steps took about 6 minutes.
-The channel and power decks therefore call ``optran 0 0 0 100n 10u 0`` and go straight to the
-transient operating point, which took about 40 s of the 57 s of a 12 ns test run. The typical
-sweep's four runs took 560 s of wall time before the change and 513 s after it, both under load. Every latch then starts
-from whatever that transient leaves, and the logic's clear returns the front end and the time
-amplifier to idle in the first two clock cycles. The lock deck starts from a supply ramp and
-needs no such option.
+The channel and power decks enter the operating point with every state-holding block held. The
+logic's outputs read low in the bridges before its first event, and low is the held state of
+each of them: hold_n keeps the pfd in reset, dll_start keeps the pump's pull-up off, count_rst_n
+keeps the counter in reset and clear_n clears the samplers, edge_select and ta_ctrl. The bench's
+logic then starts at the end of its hold, releases the pfd at the first clock edge (1.4 ns at tt)
+and clear_n two cycles later. With nothing left floating the plain operating point converges by
+dynamic gmin stepping in a few seconds, so the decks no longer call ``optran``; with the
+replica-biased pump the transient operating point did not finish at all (doc/failures.rst). The
+lock deck starts from a supply ramp.
 
-The DLL starts at the lock run's vctrl, but the pfd sees its first reference edge with no
-feedback edge before it, so the loop takes a kick of about 20 mV on vctrl in the first cycle.
-The sweep runs print vctrl_drift_mv over the run.
+The runs start from the lock run at the same corner: its final vctrl, both regulated rails and
+reg12's cascode gate are set by ``.ic``, and the first hit comes about 30 ns in. Before, the
+rails started about 70 mV above their running level and the first hit had to wait 100 ns. Each
+run prints vctrl_drift_mv, the change of vctrl from the first hit to the end.
+
+The lock run inside a channel bench (sweep, ripple, power) is the lock deck with the samplers of
+the 28 taps that only load the line replaced by their tap buffers (benches/tap_input.spice); t8,
+t16, t24 and t32 keep their samplers for the lock guard and the pfd. The lock bench itself keeps
+every sampler. At tt the stand-in run gave vctrl 0.9517 V in 420 s against 0.9516 V in 826 s
+with every sampler, both under load (development sweeps at commit 6cffdf4).
 
 Cost of a run
 -------------
