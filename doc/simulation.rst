@@ -48,7 +48,9 @@ alone.
      - Step limit
      - Measured
    * - lock
-     - 707 (DLL, reg12, clk_buf, 33 tap_sample, 3 level_up), logic in Icarus
+     - about 750 (DLL with its replica-biased pump and static pfd, reg12, clk_buf, 33
+       tap_sample, 3 level_up), logic in Icarus; about 470 as the stand-in run inside a channel
+       bench
      - until the last 12 cycles agree within 0.03 %, at most 2 us (0.73 us at tt, 1.45 us at
        slow)
      - 20 ps
@@ -86,19 +88,19 @@ alone.
      - 20 ps
      - about 310 s with seven other runs on the machine (development run)
    * - sweep, after its lock run
-     - about 2,125, the logic in Icarus
-     - four runs of four hits each, the first hit 100 ns in, about 230 ns a run
+     - about 2,190 (figdal_core 2,171 and the bench's logic drivers), the logic in Icarus
+     - four runs of four hits each, the first hit about 32 ns in, about 150 ns a run
      - 20 ps
      - 636 s wall for the four parallel runs at tt (development copy that also saves the taps, two
        other runs on the machine); 560 and 513 s before, with 190 ns runs
    * - ripple, after its lock run
-     - about 2,125, the logic in Icarus
-     - two runs of four hits 37.5 ns apart, the first 100 ns in, about 206 ns a run
+     - about 2,190, the logic in Icarus
+     - two runs of four hits 37.5 ns apart, the first about 32 ns in, about 167 ns a run
      - 20 ps
      - not measured alone yet
    * - power, after its lock run
-     - about 7,800, the logic as about 5,700 kit-cell transistors
-     - 263 ns, eight hits 25 ns apart from about 63 ns
+     - about 7,900, the logic as about 5,700 kit-cell transistors
+     - about 233 ns, eight hits 25 ns apart from about 33 ns
      - 20 ps
      - 3,252 s of wall time in the clean-clone ``.ci/run`` of commit fe99c20, mostly alone
 
