@@ -51,7 +51,18 @@ proc prepare {source target substitutions} {
     spit $target $text
 }
 
-# runs every deck in its own folder at once and waits for all of them
+# free memory in bytes, from the kernel's own estimate
+proc available_memory {} {
+    if {![regexp -line {^MemAvailable:\s+(\d+) kB} [slurp /proc/meminfo] -> kilobytes]} {
+        error "channel.tcl: /proc/meminfo has no MemAvailable line"
+    }
+    return [expr {$kilobytes * 1024}]
+}
+
+# runs every deck in its own folder side by side and waits for all of them; a run with the
+# kit's models holds about 1.25 GB, and the whole sign-off runs about 30 of them on a 24 GB
+# machine, so each run starts only once 2.5 GB are free, 30 s after the one before it has
+# started loading its models
 proc simulate {folders deck log} {
     set start [clock milliseconds]
     set pids {}
@@ -59,6 +70,12 @@ proc simulate {folders deck log} {
         spit [file join $folder .spiceinit] \
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
         file delete -force [file join $folder status]
+        if {[llength $pids] > 0} {
+            after 30000
+        }
+        while {[available_memory] < 2.5e9} {
+            after 5000
+        }
         lappend pids [exec sh -c "cd '$folder' && ngspice -b $deck >$log 2>&1; echo \$? >status" &]
     }
     foreach folder $folders {

@@ -488,3 +488,13 @@ residue read 239 ps longer than the tap interval at tt, 199 ps at fast and 283 t
 slow_cold, because the tap buffer takes 240 ps from a tap edge of 164 ps slew while the start copy
 takes 86 ps from the sharp hit_l, and an odd front passes one more inverter (115 ps). The start
 copy needs the slew of a line tap, and the flag's hold should be released by rearm directly.
+
+Channel runs killed for memory
+------------------------------
+
+In the clean-clone ``.ci/run`` of commit e81c014 the kernel's out-of-memory killer stopped two
+channel runs (ripple at tt, run 1, and sweep at fast, run 1) while the sweeps and ripples of all
+four corners ran together: a channel run with the kit's models holds about 1.25 GB, and 33 ngspice
+runs held 18.6 GB of the machine's 23 GB with the rest of the sign-off beside them. Before, the
+fast and slow_cold channel runs had stopped in their operating point, so fewer runs were alive at
+once. channel.tcl now starts each run only when 2.5 GB are free, 30 s after the run before it.

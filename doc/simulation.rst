@@ -126,6 +126,60 @@ load (about 3.5 with a stand-in of the samplers' input devices), and each sweep 
 costs its lock run plus four runs of about 10 minutes. The sign-off run therefore exceeds 320
 core-minutes, and signoff/pending lists both budgets.
 
+Crossed corners
+---------------
+
+The short block benches were run once at five corners that the specification's ranges allow
+beyond the four of the sign-off, with ``signoff sim signoff/crossed/figdal_crossed.toml BENCH
+--corner C`` at commit 937c48b's netlists (``make crossed`` repeats it with the lock bench). The
+pump bench takes its vctrl from the four locked corners by rail and temperature, so at the
+crossed corners it runs at the nearest locked corner's lock point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, temperature, supply, passives
+     - ota phase margin
+     - pump zero-charge phase
+     - cp_match
+     - pfd_static
+   * - fast_hot_low
+     - ff, 125 C, 1.62 V, low
+     - 94.6 deg
+     - -3.8 ps
+     - 1.11 % (misses 1 %)
+     - 0 floating
+   * - typical_rc_high
+     - tt, 25 C, 1.8 V, high
+     - 91.1 deg
+     - +2.3 ps
+     - 0.19 %
+     - 0 floating
+   * - typical_rc_low
+     - tt, 25 C, 1.8 V, low
+     - 91.1 deg
+     - +2.3 ps
+     - 0.17 %
+     - 0 floating
+   * - slow_cold_rc_low
+     - ss, -40 C, 1.62 V, low
+     - 92.0 deg
+     - -6.1 ps
+     - 0.88 %
+     - 4 at mid-rail with hold_n high and both inputs low (a latch state of the operating point)
+   * - slow_hot_rc_low
+     - ss, 125 C, 1.62 V, low
+     - 94.2 deg
+     - +2.2 ps
+     - 0.54 %
+     - 0 floating
+
+Lock runs at fast_hot_low and slow_cold_rc_low were started at the lowest scheduling priority
+beside the clean-clone sign-off run and reached their 60-minute limit without a figure. The
+time amplifier, the seam bench and the channel were not run at the crossed corners. The misses
+are listed in signoff/pending (crossed_corners).
+
 Step limit
 ----------
 

@@ -38,45 +38,28 @@ and every part that is not built.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| lock_time | at most 2 us | 0.56, 0.46, 1.17 us; unlocked | tt, fast, slow; slow_cold | `.ci/run` of commit 437cb0c on a clean clone |
-| line_delay_error | +-0.5 % | +0.08, +0.13, -0.21, +0.56 % | tt, fast, slow, slow_cold | the same |
+| lock_time | at most 2 us | 0.51, 0.49, 0.99, 0.91 us | tt, fast, slow, slow_cold | `.ci/run` of commit e81c014 on a clean clone |
+| line_delay_error | +-0.5 % | +0.02, +0.04, +0.04, -0.14 % | tt, fast, slow, slow_cold | the same |
 | line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | the same |
-| ota_phase_margin | at least 60 deg | 84.1, 82.4, 85.0, 88.0 deg | tt, fast, slow, slow_cold | the same |
-| ta_gain | 7.76 to 8.24, extracted | 8.76 from the schematic bench (fit residual 6.7 ps); 6.38; no usable fit (the bench holds the typical vctrl at every corner); no value (its fit divides by zero) | tt; fast; slow; slow_cold | the same; not drawn yet |
-| sweep_error_typ | at most 1.5 LSB | 0.56 LSB, all 16 hits converted | tt | the same |
-| sweep_error | at most 3 LSB | 0.56 LSB at tt and 1.38 LSB at slow, all 16 hits converted at both; fast and slow_cold stop in their transient operating point | all four | the same |
-| conversion_time | at most 25 ns | 21.3 ns at tt, 23.3 ns at slow | tt, slow | the same |
-| ripple_code_shift | at most 1 LSB | 0 LSB at tt and at slow; fast and slow_cold stop in their transient operating point | all four | the same |
-| power | at most 1.5 mW | no figure: the power run had not finished when its 75-minute limit ran out (with its lock run, on a loaded machine); 2.75 mW in the `.ci/run` of commit fe99c20 | tt | the same |
+| ota_phase_margin | at least 60 deg | 91.1, 90.6, 93.4, 91.9 deg | tt, fast, slow, slow_cold | the same |
+| ta_gain | 7.76 to 8.24, extracted | 8.76 from the schematic bench; 6.38; no usable fit; no value (the bench holds the typical vctrl at every corner) | tt; fast; slow; slow_cold | the same; not drawn yet |
+@SWEEP_ROWS@
+| pump_zero_charge_phase (own row) | +-10 ps | +2.1, +3.2, +2.6, -5.5 ps | tt, fast, slow, slow_cold | @PUMP_RUN@ |
+| pump_current_match (own row) | at most 1 % | 0.18, 0.08, 0.61, 0.95 % | tt, fast, slow, slow_cold | the same |
+| pfd_floating_nodes (own row) | 0 | 0 | every corner | the same |
 | seam_error | at most 1 LSB | not shown yet: the seam bench has no time amplifier | tt | signoff/pending |
 
 The typical sweep of that run, offset removed (code minus ideal), with the front index and fine
 count that the bench's logic recorded for each code:
 
-| Hit | Code | Ideal | Error (LSB) | Front | Fine count |
-|---|---|---|---|---|---|
-| 1 | 509 | 509.44 | -0.44 | 1 | 19 |
-| 2 | 782 | 781.94 | +0.06 | 3 | 18 |
-| 3 | 30 | 30.44 | -0.44 | 5 | 18 |
-| 4 | 303 | 302.94 | +0.06 | 7 | 17 |
-| 5 | 575 | 575.44 | -0.44 | 9 | 17 |
-| 6 | 848 | 847.94 | +0.06 | 11 | 16 |
-| 7 | 96 | 96.44 | -0.44 | 13 | 16 |
-| 8 | 369 | 368.94 | +0.06 | 15 | 15 |
-| 9 | 641 | 641.44 | -0.44 | 17 | 15 |
-| 10 | 914 | 913.94 | +0.06 | 19 | 14 |
-| 11 | 163 | 162.44 | +0.56 | 21 | 13 |
-| 12 | 435 | 434.94 | +0.06 | 23 | 13 |
-| 13 | 708 | 707.44 | +0.56 | 25 | 12 |
-| 14 | 980 | 979.94 | +0.06 | 27 | 12 |
-| 15 | 229 | 228.44 | +0.56 | 29 | 11 |
-| 16 | 501 | 500.94 | +0.06 | 31 | 11 |
+@HIT_TABLE@
 
-Hits 1 to 4 are one run, 5 to 8 the next, and so on, each run starting from the lock run's vctrl
-with its first hit 100 ns in. The errors stay within the code's half-LSB rounding across the whole
-window: the earlier trend of about 0.25 LSB a hit came from the bench's start-up (the logic's hold
-released one logic delay late, which kicked vctrl) and from a missing wire estimate on the pfd's
-reference input, which let the loop settle 40 ps short in the channel (doc/failures.rst).
+Hits 1 to 4 are one run, 5 to 8 the next, and so on. Each run starts from the lock run's vctrl,
+rails and reg12's cascode gate, with the pfd, the counter and the front end held in the operating
+point and released by the logic after time 0, and its first hit about 32 ns in. The first hit
+lies 7 LSB after a clock front and the hits step by 16.5 LSB, so ten fire odd fronts and six fire
+even fronts. The even fronts carry the largest errors: their stop path differs from the odd
+fronts' by one gate, and tapb8, 16 and 24 also drive the lock guard (signoff/pending).
 
 ## Use
 
@@ -85,7 +68,7 @@ reference input, which let the loop settle 40 ps short in the channel (doc/failu
 | `make typ` | the whole channel at the typical corner, 16 hits across the window in four runs of four, each code against its ideal |
 | `make test` | the CI check: netlists, logic, the tests of the measurement code, `signoff run` on every configuration, and the pending list |
 
-`make corners`, `make ripple`, `make power` and `make step-check` run the longer records described
+`make corners`, `make ripple`, `make power`, `make crossed` and `make step-check` run the longer records described
 in doc/simulation.rst.
 
 The sign-off tool `signoff` is required; it judges every row of the specification. Its last line is
