@@ -134,7 +134,7 @@ set ripple_starts {}
 switch $mode {
     sweep {
         # hits 16.5 LSB apart across one clock period, starting 7 LSB after the front, so that the
-        # first eight fire fronts of one parity and the last eight the other
+        # fine position crosses a stage boundary partway and both front parities are fired
         set spacing [expr {5 * $period + 16.5 * $lsb}]
         for {set run 0} {$run < 4} {incr run} {
             set first [expr {$first_front + 7 * $lsb - 5e-12 + 4 * $run * $spacing}]

@@ -116,15 +116,24 @@ at slow, the ripple's two runs 1,262 s at tt and 873 s at slow (fast and slow_co
 operating point), and the power bench did not finish within its 75 minutes: its lock run took
 923 s and its channel run had not ended an hour later.
 
+In that of commit e81c014 every corner's channel runs ran to their end, with up to 33 ngspice
+runs on the eight cores, and the whole check took 5,227 s. The lock bench took 13 to 27 minutes
+a corner, the stand-in lock runs inside the channel benches 393 to 1,207 s, the sweep's four runs
+1,299 s at tt and slow and 1,335 s at slow_cold, and the ripple's two runs 1,190 and 1,228 s at
+fast and slow and 659 s at slow_cold. signoff starts the power bench after every sweep and ripple
+(40 minutes in); its lock run took 841 s, and its channel run had not ended when the bench's 45
+minutes ran out. The out-of-memory killer stopped two channel runs (doc/failures.rst), so the
+runs now wait for free memory.
+
 Budget
 ------
 
-The plan budgets 1,700 MOSFETs for a whole-channel run, a lock run of at most 3 core-minutes, a
-whole-channel bench of at most 25 core-minutes and the sign-off run at 320 core-minutes. The
-channel has about 2,140 MOSFETs, the lock run with the real samplers costs 6 to 8 minutes under
-load (about 3.5 with a stand-in of the samplers' input devices), and each sweep or ripple bench
-costs its lock run plus four runs of about 10 minutes. The sign-off run therefore exceeds 320
-core-minutes, and signoff/pending lists both budgets.
+The plan budgets 1,700 MOSFETs for a whole-channel run, a lock run inside a channel bench of at
+most 4 core-minutes, a whole-channel bench of at most 30 core-minutes, the power bench 45 and the
+sign-off run 400 core-minutes and 60 minutes of wall time. The channel has 2,171 MOSFETs in
+figdal_core, the stand-in lock run costs about 7 minutes alone, each sweep bench that and four
+runs of about 8 minutes alone, and the power run about 45 minutes alone. The sign-off run takes
+about 87 minutes of wall time on the 8-core machine (5,227 s for the whole clean-clone .ci/run of commit e81c014), and signoff/pending lists both budgets.
 
 Crossed corners
 ---------------

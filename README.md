@@ -43,8 +43,12 @@ and every part that is not built.
 | line_mismatch | at most 3 LSB | 2.25 to 2.69 LSB over 10 seeds | tt | the same |
 | ota_phase_margin | at least 60 deg | 91.1, 90.6, 93.4, 91.9 deg | tt, fast, slow, slow_cold | the same |
 | ta_gain | 7.76 to 8.24, extracted | 8.76 from the schematic bench; 6.38; no usable fit; no value (the bench holds the typical vctrl at every corner) | tt; fast; slow; slow_cold | the same; not drawn yet |
-@SWEEP_ROWS@
-| pump_zero_charge_phase (own row) | +-10 ps | +2.1, +3.2, +2.6, -5.5 ps | tt, fast, slow, slow_cold | @PUMP_RUN@ |
+| sweep_error_typ | at most 1.5 LSB | 1.44 LSB, all 16 hits converted | tt | `.ci/run` of commit e81c014 on a clean clone |
+| sweep_error | at most 3 LSB | 1.44 LSB at tt; 3.88 LSB at slow, all 16 converted, with vctrl moving 9.6 mV over a run; at fast no figure (one run was stopped by the out-of-memory killer; a development sweep of the same channel gave 1.63 LSB); at slow_cold no hit converts (the lock guard restarts the DLL 70 ns into each run, and done never comes) | all four | the same; the fast development sweep at commit 937c48b |
+| conversion_time | at most 25 ns | 21.1 ns at tt, 23.1 ns at slow, 19.9 ns at fast (development sweep); none at slow_cold | all four | the same |
+| ripple_code_shift | at most 1 LSB | 0 LSB at fast and at slow, every hit converted; at tt no figure (one run stopped by the out-of-memory killer); at slow_cold no hit converts (as in the sweep) | all four | the same |
+| power | at most 1.5 mW | no figure: signoff starts the power bench after every sweep and ripple, and its run had not ended at the bench's 45-minute limit; 2.75 mW in the `.ci/run` of commit fe99c20 | tt | the same |
+| pump_zero_charge_phase (own row) | +-10 ps | +2.1, +3.2, +2.6, -5.5 ps | tt, fast, slow, slow_cold | `.ci/run` of commit e81c014 on a clean clone |
 | pump_current_match (own row) | at most 1 % | 0.18, 0.08, 0.61, 0.95 % | tt, fast, slow, slow_cold | the same |
 | pfd_floating_nodes (own row) | 0 | 0 | every corner | the same |
 | seam_error | at most 1 LSB | not shown yet: the seam bench has no time amplifier | tt | signoff/pending |
@@ -52,7 +56,24 @@ and every part that is not built.
 The typical sweep of that run, offset removed (code minus ideal), with the front index and fine
 count that the bench's logic recorded for each code:
 
-@HIT_TABLE@
+| Hit | Code | Ideal | Error (LSB) | Front | Fine count |
+|---|---|---|---|---|---|
+| 1 | 773 | 772.94 | +0.06 | 1 | 11 |
+| 2 | 22 | 21.44 | +0.56 | 3 | 10 |
+| 3 | 294 | 293.94 | +0.06 | 5 | 10 |
+| 4 | 567 | 566.44 | +0.56 | 7 | 9 |
+| 5 | 839 | 838.94 | +0.06 | 9 | 9 |
+| 6 | 88 | 87.44 | +0.56 | 11 | 8 |
+| 7 | 360 | 359.94 | +0.06 | 13 | 8 |
+| 8 | 633 | 632.44 | +0.56 | 15 | 7 |
+| 9 | 904 | 904.94 | -0.94 | 18 | 16 |
+| 10 | 154 | 153.44 | +0.56 | 20 | 14 |
+| 11 | 425 | 425.94 | -0.94 | 22 | 15 |
+| 12 | 699 | 698.44 | +0.56 | 24 | 13 |
+| 13 | 971 | 970.94 | +0.06 | 26 | 13 |
+| 14 | 220 | 219.44 | +0.56 | 28 | 12 |
+| 15 | 491 | 491.94 | -0.94 | 31 | 21 |
+| 16 | 763 | 764.44 | -1.44 | 1 | 21 |
 
 Hits 1 to 4 are one run, 5 to 8 the next, and so on. Each run starts from the lock run's vctrl,
 rails and reg12's cascode gate, with the pfd, the counter and the front end held in the operating
