@@ -1,14 +1,6 @@
 pfd and pump charge against the phase of t32, from the lock point
 
-* lock vctrl of each corner: vctrl_v of `signoff sim signoff/figdal.toml lock --corner C` at
-* commit f92b2bb for C = tt, slow, fast and slow_cold; slow and slow_cold share their rail, so
-* the temperature is read in the control section and sets cold
-.param vctrl_tt=0.9486
-.param vctrl_slow=1.0981
-.param vctrl_fast=0.8968
-.param vctrl_slow_cold=1.1115
-.param cold=0
-.param vctrl_level={vdd > 1.9 ? vctrl_fast : (vdd > 1.7 ? vctrl_tt : (cold > 0.5 ? vctrl_slow_cold : vctrl_slow))}
+.include benches/lock_points.spice
 
 vsup vdd_src 0 {vdd}
 rpkg vdd_src vdd_pkg 0.5
@@ -44,10 +36,6 @@ xbias vdd vddl_dll vss nbias pbias bias_gen
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 m=2
 cw_vctrl vctrl vss 30f
 .ic v(vctrl)={vctrl_level}
-
-* the corner is told by its rail and temperature
-btemp temp_probe 0 v=temper
-rtemp temp_probe 0 1meg
 
 .control
 set num_threads=1

@@ -1,14 +1,6 @@
 ota5t follower loop gain with the load it drives in the DLL
 
-* lock vctrl of each corner: vctrl_v of `signoff sim signoff/figdal.toml lock --corner C` at
-* commit f92b2bb for C = tt, slow, fast and slow_cold; slow and slow_cold share their rail, so
-* the temperature is read in the control section and sets cold
-.param vctrl_tt=0.9486
-.param vctrl_slow=1.0981
-.param vctrl_fast=0.8968
-.param vctrl_slow_cold=1.1115
-.param cold=0
-.param vctrl_level={vdd > 1.9 ? vctrl_fast : (vdd > 1.7 ? vctrl_tt : (cold > 0.5 ? vctrl_slow_cold : vctrl_slow))}
+.include benches/lock_points.spice
 
 vsup vdd_src 0 {vdd}
 rpkg vdd_src vdd 0.5
@@ -62,9 +54,6 @@ xd33 t32 tend vbuf vcp vddl vss delay_cell
 xidac vbuf vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 cw_vbuf vbuf vss 30f
 cw_vcp vcp vss 30f
-
-btemp temp_probe 0 v=temper
-rtemp temp_probe 0 1meg
 
 * the feedback is inside the cell, so the loop gain comes from the closed loop as T = H / (1 - H)
 .control
