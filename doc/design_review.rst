@@ -360,6 +360,12 @@ Review of the channel that converts at tt
        1.5 mW before the unlocated 0.9 mW.
      - Not repaired.
      - pending (power).
+   * - 41
+     - major
+     - No document named the untrimmed trim code. With trim[3:0] = 0000 the typical sweep fails
+       1.5 LSB, and at ff, 125 C, 1.98 V it fails 3 LSB.
+     - README names code 1000 as untrimmed.
+     - pending (sweep_error, crossed_corners).
 
 Departures from the plan
 ------------------------

@@ -186,8 +186,9 @@ crossed corners it runs at the nearest locked corner's lock point.
 
 Lock runs at fast_hot_low and slow_cold_rc_low were started at the lowest scheduling priority
 beside the clean-clone sign-off run and reached their 60-minute limit without a figure. The
-time amplifier, the seam bench and the channel were not run at the crossed corners. The misses
-are listed in signoff/pending (crossed_corners).
+channel's sweep at ff, 125 C, 1.98 V converts every hit but fails the 3 LSB limit. The time
+amplifier and the seam bench were not run at the crossed corners. The misses are listed in
+signoff/pending (crossed_corners).
 
 Step limit
 ----------

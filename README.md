@@ -29,12 +29,15 @@ replica line for the 24.4 ps fine step. The code is
 The chip must release rst_n at a step of its range counter: figdal_ctrl releases the 2-bit
 counter four clock edges after it samples rst_n high, so count 0 starts on that step.
 
+The untrimmed code is trim[3:0] = 1000 (trim3 high), and every row before trim is taken at it.
+With all four trim pins low the typical sweep fails its 1.5 LSB limit.
+
 ## Results
 
 Every figure below comes from the schematic (kit transistors with junction areas and estimated
-wire loads) and names the run that made it. No figure comes from a real-number model or from an
-extracted layout, because neither exists yet. signoff/pending lists every row that is not met
-and every part that is not built.
+wire loads) and names the run that made it. Rows before trim are taken at trim code 1000. No
+figure comes from a real-number model or from an extracted layout, because neither exists yet.
+signoff/pending lists every row that is not met and every part that is not built.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -44,7 +47,7 @@ and every part that is not built.
 | ota_phase_margin | at least 60 deg | 91.1, 90.6, 93.4, 91.9 deg | tt, fast, slow, slow_cold | the same |
 | ta_gain | 7.76 to 8.24, extracted | 8.76 from the schematic bench; 6.38; no usable fit; no value (the bench holds the typical vctrl at every corner) | tt; fast; slow; slow_cold | the same; not drawn yet |
 | sweep_error_typ | at most 1.5 LSB | 1.44 LSB, all 16 hits converted | tt | `.ci/run` of commit e81c014 on a clean clone |
-| sweep_error | at most 3 LSB | 1.44 LSB at tt; 3.88 LSB at slow, all 16 converted, with vctrl moving 9.6 mV over a run; at fast no figure (one run was stopped by the out-of-memory killer; a development sweep of the same channel gave 1.63 LSB); at slow_cold no hit converts (the lock guard restarts the DLL 70 ns into each run, and done never comes) | all four | the same; the fast development sweep at commit 937c48b |
+| sweep_error | at most 3 LSB | 1.44 LSB at tt; 3.88 LSB at slow, all 16 converted, with vctrl moving 9.6 mV over a run; at fast no figure (one run was stopped by the out-of-memory killer; a development sweep of the same channel gave 1.63 LSB); at slow_cold no hit converts (the lock guard restarts the DLL 70 ns into each run, and done never comes); fails the limit at ff, 125 C, 1.98 V | all four | the same; the fast development sweep at commit 937c48b |
 | conversion_time | at most 25 ns | 21.1 ns at tt, 23.1 ns at slow, 19.9 ns at fast (development sweep); none at slow_cold | all four | the same |
 | ripple_code_shift | at most 1 LSB | 0 LSB at fast and at slow, every hit converted; at tt no figure (one run stopped by the out-of-memory killer); at slow_cold no hit converts (as in the sweep) | all four | the same |
 | power | at most 1.5 mW | no figure: signoff starts the power bench after every sweep and ripple, and its run had not ended at the bench's 45-minute limit; 2.75 mW in the `.ci/run` of commit fe99c20 | tt | the same |
