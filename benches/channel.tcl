@@ -59,34 +59,77 @@ proc available_memory {} {
     return [expr {$kilobytes * 1024}]
 }
 
-# runs every deck in its own folder side by side and waits for all of them; a run with the
-# kit's models holds about 1.25 GB, and the whole sign-off runs about 30 of them on a 24 GB
-# machine, so each run starts only once 2.5 GB are free, 30 s after the one before it has
-# started loading its models
+# resident size of a process in bytes, 0 once it has ended
+proc resident_memory {pid} {
+    if {[catch {slurp /proc/$pid/status} status] || ![regexp -line {^VmRSS:\s+(\d+) kB} $status -> kilobytes]} {
+        return 0
+    }
+    return [expr {$kilobytes * 1024}]
+}
+
+# a run with the kit's models takes about 1.25 GB while they load and little more after; the
+# channel benches of every corner share one start lock, and a run starts only with 5 GB free
+# (room for three of signoff's own bench runs beside it) and keeps the lock until it has loaded
+proc launch {folder deck log} {
+    global root
+    file delete -force [file join $folder status] [file join $folder pid]
+    file mkdir [file join $root build]
+    set lock [open |[list flock [file join $root build channel_start.lock] sh -c {echo held; exec cat}] r+]
+    gets $lock
+    while {[available_memory] < 5.0e9} {
+        after 5000
+    }
+
+    # the kernel takes a channel run before any of the sign-off's own runs when memory runs out
+    exec sh -c "{ echo 500 >/proc/self/oom_score_adj; } 2>/dev/null; cd '$folder' && \
+        { ngspice -b $deck >$log 2>&1 & echo \$! >pid; wait \$!; echo \$? >status; }" \
+        </dev/null >/dev/null 2>/dev/null &
+    set waited 0
+    while {![file exists [file join $folder pid]] || [string trim [slurp [file join $folder pid]]] eq ""} {
+        if {[incr waited] > 300} {
+            puts stderr "channel.tcl: ngspice did not start in $folder"
+            exit 1
+        }
+        after 200
+    }
+    set pid [string trim [slurp [file join $folder pid]]]
+    set sizes {}
+    while {[set size [resident_memory $pid]] > 0} {
+        lappend sizes $size
+        if {[llength $sizes] > 5 && $size > 0.5e9 && $size < 1.01 * [lindex $sizes end-5]} {
+            break
+        }
+        after 2000
+    }
+    close $lock
+}
+
+# every deck in its own folder side by side; a run that the kernel killed for memory
+# (status 137) is started once more
 proc simulate {folders deck log} {
     set start [clock milliseconds]
-    set pids {}
     foreach folder $folders {
         spit [file join $folder .spiceinit] \
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-        file delete -force [file join $folder status]
-        if {[llength $pids] > 0} {
-            after 30000
-        }
-        while {[available_memory] < 2.5e9} {
-            after 5000
-        }
-        lappend pids [exec sh -c "cd '$folder' && ngspice -b $deck >$log 2>&1; echo \$? >status" &]
-    }
-    foreach folder $folders {
-        while {![file exists [file join $folder status]] || [string trim [slurp [file join $folder status]]] eq ""} {
-            after 1000
-        }
+        dict set tries $folder 1
+        launch $folder $deck $log
     }
     set outputs {}
     foreach folder $folders {
+        while {1} {
+            set status_file [file join $folder status]
+            while {![file exists $status_file] || [string trim [slurp $status_file]] eq ""} {
+                after 1000
+            }
+            if {[string trim [slurp $status_file]] ne "137" || [dict get $tries $folder] > 1} {
+                break
+            }
+            puts "channel.tcl: the run in $folder was killed (status 137), started once more"
+            dict set tries $folder 2
+            launch $folder $deck $log
+        }
         set output [slurp [file join $folder $log]]
-        set status [string trim [slurp [file join $folder status]]]
+        set status [string trim [slurp $status_file]]
         if {$status ne "0" || [regexp -line {^\s*Error|failed!|simulation\(s\) aborted} $output]} {
             puts stderr "channel.tcl: ngspice failed in $folder, see [file join $folder $log]"
             exit 1

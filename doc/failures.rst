@@ -497,4 +497,15 @@ channel runs (ripple at tt, run 1, and sweep at fast, run 1) while the sweeps an
 four corners ran together: a channel run with the kit's models holds about 1.25 GB, and 33 ngspice
 runs held 18.6 GB of the machine's 23 GB with the rest of the sign-off beside them. Before, the
 fast and slow_cold channel runs had stopped in their operating point, so fewer runs were alive at
-once. channel.tcl now starts each run only when 2.5 GB are free, 30 s after the run before it.
+once. channel.tcl then started each run only when 2.5 GB were free, 30 s after the run before it.
+
+That guard left a race between benches. In the project's CI run of commit ad07ba7, which ended
+after 5,427 s with the spec check failed, the kernel's log shows three channel runs loading their
+models at the same moment (0.85 to 1.1 GB resident each, the machine's memory full) and the
+out-of-memory killer stopping one of the earliest channel runs at 1.24 GB. The three runs carry
+consecutive process numbers, so three channel.tcl processes had read more than 2.5 GB free before
+any of the three had loaded. channel.tcl
+now takes one start lock shared by the channel benches of every corner, starts a run only with
+5 GB free, and keeps the lock until the run's resident size has stopped growing. Its runs carry an
+out-of-memory score of 500, so the kernel stops one of them before any bench run of the sign-off
+itself, and a run stopped that way (status 137) is started once more and said so in the log.

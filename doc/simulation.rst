@@ -122,8 +122,9 @@ a corner, the stand-in lock runs inside the channel benches 393 to 1,207 s, the 
 1,299 s at tt and slow and 1,335 s at slow_cold, and the ripple's two runs 1,190 and 1,228 s at
 fast and slow and 659 s at slow_cold. signoff starts the power bench after every sweep and ripple
 (40 minutes in); its lock run took 841 s, and its channel run had not ended when the bench's 45
-minutes ran out. The out-of-memory killer stopped two channel runs (doc/failures.rst), so the
-runs now wait for free memory.
+minutes ran out. The out-of-memory killer stopped two channel runs, and once more in the project's
+CI run of commit ad07ba7, so channel runs now start one at a time, each with 5 GB free, and a run
+the kernel stopped is started once more (doc/failures.rst).
 
 Budget
 ------
