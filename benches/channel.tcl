@@ -67,9 +67,10 @@ proc resident_memory {pid} {
     return [expr {$kilobytes * 1024}]
 }
 
-# a run with the kit's models takes about 1.25 GB while they load and little more after; the
-# channel benches of every corner share one start lock, and a run starts only with 5 GB free
-# (room for three of signoff's own bench runs beside it) and keeps the lock until it has loaded
+# a channel run takes about 1.25 GB while its deck loads and little more after; the channel
+# benches of every corner share one start lock, and a run starts only with 5 GB free (room for
+# three of signoff's own bench runs beside it) and keeps the lock until its resident size is
+# above 100 MB and has grown less than 1 % in 10 s, or for 2 minutes at most
 proc launch {folder deck log} {
     global root
     file delete -force [file join $folder status] [file join $folder pid]
@@ -96,7 +97,7 @@ proc launch {folder deck log} {
     set sizes {}
     while {[set size [resident_memory $pid]] > 0} {
         lappend sizes $size
-        if {[llength $sizes] > 5 && $size > 0.5e9 && $size < 1.01 * [lindex $sizes end-5]} {
+        if {[llength $sizes] > 60 || ([llength $sizes] > 5 && $size > 1e8 && $size < 1.01 * [lindex $sizes end-5])} {
             break
         }
         after 2000
