@@ -59,6 +59,14 @@ proc available_memory {} {
     return [expr {$kilobytes * 1024}]
 }
 
+# a file's trimmed text, empty while it does not exist yet
+proc written {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    return [string trim [slurp $path]]
+}
+
 # resident size of a process in bytes, 0 once it has ended
 proc resident_memory {pid} {
     if {[catch {slurp /proc/$pid/status} status] || ![regexp -line {^VmRSS:\s+(\d+) kB} $status -> kilobytes]} {
@@ -86,14 +94,13 @@ proc launch {folder deck log} {
         { ngspice -b $deck >$log 2>&1 & echo \$! >pid; wait \$!; echo \$? >status; }" \
         </dev/null >/dev/null 2>/dev/null &
     set waited 0
-    while {![file exists [file join $folder pid]] || [string trim [slurp [file join $folder pid]]] eq ""} {
+    while {[set pid [written [file join $folder pid]]] eq ""} {
         if {[incr waited] > 300} {
             puts stderr "channel.tcl: ngspice did not start in $folder"
             exit 1
         }
         after 200
     }
-    set pid [string trim [slurp [file join $folder pid]]]
     set sizes {}
     while {[set size [resident_memory $pid]] > 0} {
         lappend sizes $size
@@ -105,6 +112,14 @@ proc launch {folder deck log} {
     close $lock
 }
 
+# exit status of the run in a folder, once it has ended
+proc finished {folder} {
+    while {[set status [written [file join $folder status]]] eq ""} {
+        after 1000
+    }
+    return $status
+}
+
 # every deck in its own folder side by side; a run that the kernel killed for memory
 # (status 137) is started once more
 proc simulate {folders deck log} {
@@ -112,25 +127,17 @@ proc simulate {folders deck log} {
     foreach folder $folders {
         spit [file join $folder .spiceinit] \
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-        dict set tries $folder 1
         launch $folder $deck $log
     }
     set outputs {}
     foreach folder $folders {
-        while {1} {
-            set status_file [file join $folder status]
-            while {![file exists $status_file] || [string trim [slurp $status_file]] eq ""} {
-                after 1000
-            }
-            if {[string trim [slurp $status_file]] ne "137" || [dict get $tries $folder] > 1} {
-                break
-            }
+        set status [finished $folder]
+        if {$status eq "137"} {
             puts "channel.tcl: the run in $folder was killed (status 137), started once more"
-            dict set tries $folder 2
             launch $folder $deck $log
+            set status [finished $folder]
         }
         set output [slurp [file join $folder $log]]
-        set status [string trim [slurp $status_file]]
         if {$status ne "0" || [regexp -line {^\s*Error|failed!|simulation\(s\) aborted} $output]} {
             puts stderr "channel.tcl: ngspice failed in $folder, see [file join $folder $log]"
             exit 1
