@@ -126,6 +126,14 @@ minutes ran out. The out-of-memory killer stopped two channel runs, and once mor
 CI run of commit ad07ba7, so channel runs now start one at a time, each with 5 GB free, and a run
 the kernel stopped is started once more (doc/failures.rst).
 
+In the clean-clone ``.ci/run`` of commit 107ec4b, with that start, up to 18 ngspice runs shared the
+eight cores, at least 3.6 GB stayed free and no run was stopped. The whole check took 4,702 s and
+the ``.ci/run`` 4,801 s. The lock bench took 8 to 20 minutes a corner and the stand-in lock runs 301
+to 1,404 s, counted from the bench's first wait for the start lock. The sweep's four runs took
+1,200 s at tt, 1,526 s at fast, 1,606 s at slow and 1,291 s at slow_cold, and the ripple's two runs
+1,347, 1,406, 1,264 and 635 s in the same order. The power bench's lock run took 811 s and its
+channel run had not ended when the bench's 45 minutes ran out.
+
 Budget
 ------
 
@@ -134,7 +142,8 @@ most 4 core-minutes, a whole-channel bench of at most 30 core-minutes, the power
 sign-off run 400 core-minutes and 60 minutes of wall time. The channel has 2,171 MOSFETs in
 figdal_core, the stand-in lock run costs about 7 minutes alone, each sweep bench that and four
 runs of about 8 minutes alone, and the power run about 45 minutes alone. The sign-off run takes
-about 87 minutes of wall time on the 8-core machine (5,227 s for the whole clean-clone .ci/run of commit e81c014), and signoff/pending lists both budgets.
+about 80 minutes of wall time on the 8-core machine (4,801 s for the whole clean-clone .ci/run of
+commit 107ec4b), and signoff/pending lists both budgets.
 
 Crossed corners
 ---------------
