@@ -27,10 +27,31 @@ vfix vctrl 0 1.05
 xpfd ref fb hold_n up dn vddl_dll vss pfd
 xcp up dn vctrl start nbias vdd vss cp
 
+* an operating point can rest on the unstable balance of the up and dn latches; 0.03 fC, about
+* ten times a node's kT/C charge, tips it in a few ns; at the second kick, 30 ns later, a driven
+* node returns within a ns while a node without a DC path keeps the few mV that it was moved
+ik_refi 0 xpfd.refi pulse(0 3n 1n 10p 10p 10p 30n)
+ik_fbi xpfd.fbi 0 pulse(0 3n 1n 10p 10p 10p 30n)
+ik_hold 0 xpfd.hold pulse(0 3n 1n 10p 10p 10p 30n)
+ik_xa xpfd.xa 0 pulse(0 3n 1n 10p 10p 10p 30n)
+ik_ya 0 xpfd.ya pulse(0 3n 1n 10p 10p 10p 30n)
+ik_armed xpfd.armed 0 pulse(0 3n 1n 10p 10p 10p 30n)
+ik_xu 0 xpfd.xu pulse(0 3n 1n 10p 10p 10p 30n)
+ik_yu xpfd.yu 0 pulse(0 3n 1n 10p 10p 10p 30n)
+ik_xd 0 xpfd.xd pulse(0 3n 1n 10p 10p 10p 30n)
+ik_yd xpfd.yd 0 pulse(0 3n 1n 10p 10p 10p 30n)
+ik_rst 0 xpfd.rst pulse(0 3n 1n 10p 10p 10p 30n)
+ik_up up 0 pulse(0 3n 1n 10p 10p 10p 30n)
+
 .control
 set num_threads=1
-* a node counts as floating when the operating point leaves it between 10 and 90 % of vddl
+option noinit
+* floating: between 10 and 90 % of vddl at the end, or moved by more than 2 mV by the second
+* kick; the transient's first point is the operating point, and nodes that only it left at
+* mid-rail are counted apart
 let floating = 0
+let balanced = 0
+let moved_max = 0
 let states = 0
 let hold_level = 0
 dowhile hold_level < 2
@@ -44,41 +65,56 @@ dowhile hold_level < 2
       alter vhold dc = $&hold_v
       alter vref_in dc = $&ref_v
       alter vfb_in dc = $&fb_v
-      op
-      let rail = v(vddl_dll)
+      tran 5p 60n
+      let last = length(time) - 1
       let nodes = vector(12)
-      let nodes[0] = v(xpfd.refi)
-      let nodes[1] = v(xpfd.fbi)
-      let nodes[2] = v(xpfd.hold)
-      let nodes[3] = v(xpfd.xa)
-      let nodes[4] = v(xpfd.ya)
-      let nodes[5] = v(xpfd.armed)
-      let nodes[6] = v(xpfd.xu)
-      let nodes[7] = v(xpfd.yu)
-      let nodes[8] = v(xpfd.xd)
-      let nodes[9] = v(xpfd.yd)
-      let nodes[10] = v(xpfd.rst)
-      let nodes[11] = v(up)
+      let op_mid = 0
+      let mid = 0
       let k = 0
-      dowhile k < 12
-        if nodes[k] > 0.1 * rail
-          if nodes[k] < 0.9 * rail
-            let floating = floating + 1
+      foreach node xpfd.refi xpfd.fbi xpfd.hold xpfd.xa xpfd.ya xpfd.armed xpfd.xu xpfd.yu xpfd.xd xpfd.yd xpfd.rst up
+        let start_level = v($node)[0] / v(vddl_dll)[0]
+        if start_level > 0.1
+          if start_level < 0.9
+            let op_mid = op_mid + 1
           end
         end
+        let end_level = v($node)[last] / v(vddl_dll)[last]
+        meas tran kick_before find v($node) at=30.9n
+        meas tran kick_rail find v(vddl_dll) at=30.9n
+        let moved = abs(v($node)[last] - kick_before)
+        if end_level > 0.5
+          let moved = abs(v($node)[last] - v(vddl_dll)[last] - kick_before + kick_rail)
+        end
+        if moved > moved_max
+          let moved_max = moved
+        end
+        let floats = 0
+        if end_level > 0.1
+          if end_level < 0.9
+            let floats = 1
+          end
+        end
+        if moved > 2m
+          let floats = 1
+          echo "  $node moved $&moved V by the second kick"
+        end
+        let mid = mid + floats
+        let nodes[k] = v($node)[last]
         let k = k + 1
       end
-      let dn_v = v(dn)
-      echo "hold_n $&hold_level ref_in $&ref_level fb_in $&fb_level: refi fbi hold xa ya armed xu yu xd yd rst up $&nodes dn $&dn_v"
+      let floating = floating + mid
+      if op_mid > mid
+        let balanced = balanced + op_mid - mid
+      end
+      let dn_v = v(dn)[last]
+      echo "hold_n $&hold_level ref_in $&ref_level fb_in $&fb_level: $&op_mid nodes at mid-rail in the operating point, $&mid after the kick"
+      echo "  refi fbi hold xa ya armed xu yu xd yd rst up $&nodes dn $&dn_v"
       let stack = vector(8)
-      let stack[0] = v(xpfd.xa1)
-      let stack[1] = v(xpfd.ya1)
-      let stack[2] = v(xpfd.ya2)
-      let stack[3] = v(xpfd.xu1)
-      let stack[4] = v(xpfd.yu1)
-      let stack[5] = v(xpfd.yu2)
-      let stack[6] = v(xpfd.rst1)
-      let stack[7] = v(xpfd.rst2)
+      let k = 0
+      foreach node xpfd.xa1 xpfd.ya1 xpfd.ya2 xpfd.xu1 xpfd.yu1 xpfd.yu2 xpfd.rst1 xpfd.rst2
+        let stack[k] = v($node)[last]
+        let k = k + 1
+      end
       echo "  stack nodes xa1 ya1 ya2 xu1 yu1 yu2 rst1 rst2 $&stack"
       let states = states + 1
       destroy all
@@ -89,6 +125,9 @@ dowhile hold_level < 2
   let hold_level = hold_level + 1
 end
 echo "pfd_states = $&states"
+echo "nodes that only the operating point left at mid-rail, each tipped by the kick: $&balanced"
+let moved_max_mv = moved_max * 1000
+echo "largest move that the second kick left on a node: $&moved_max_mv mV"
 echo "pfd_floating_nodes = $&floating"
 .endc
 .end
