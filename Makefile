@@ -10,7 +10,7 @@ RTL := rtl/figdal_ctrl.sv rtl/figdal_code.sv rtl/figdal_logic.sv
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl typ corners ripple power crossed step-check test unit signoff pending
+.PHONY: all netlists rtl typ corners ripple power crossed crossed-sweep step-check test unit signoff pending
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -51,12 +51,14 @@ ripple: all
 power: all
 	signoff sim $(CONFIG) power --corner tt
 
-# the blocks' short benches at the corners that the specification's ranges allow beyond the four
-CROSSED := fast_hot_low typical_rc_high typical_rc_low slow_cold_rc_low slow_hot_rc_low
+# the blocks' short benches and the sweep at the corners that the specification's ranges allow
+# beyond the four
+CROSSED := fast_hot_low,fast_hot_high,typical_rc_high,typical_rc_low,slow_cold_rc_low,slow_hot_rc_low
 crossed: all
-	status=0; for corner in $(CROSSED); do \
-	  signoff sim signoff/crossed/figdal_crossed.toml ota pump cp_match pfd_static lock --corner $$corner || status=1; \
-	done; exit $$status
+	signoff sim signoff/crossed/figdal_crossed.toml ota pump cp_match pfd_static lock ta seam --corner $(CROSSED)
+
+crossed-sweep: all
+	signoff sim signoff/crossed/figdal_crossed.toml sweep --corner $(CROSSED)
 
 # the typical sweep at 5 ps and one hit at 20 ps and 2 ps, on the files of the last typical sweep;
 # the three records run side by side, each in its own folder, and each prints its codes

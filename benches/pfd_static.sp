@@ -65,7 +65,7 @@ dowhile hold_level < 2
       alter vhold dc = $&hold_v
       alter vref_in dc = $&ref_v
       alter vfb_in dc = $&fb_v
-      tran 5p 60n
+      tran 20p 60n
       let last = length(time) - 1
       let nodes = vector(12)
       let op_mid = 0

@@ -295,7 +295,8 @@ Review of the channel that converts at tt
      - Every output of the logic that holds a block is low while held, so the pfd, the counter,
        the front end and the pump's pull-up enter the operating point held and are released after
        time 0; the pfd's nodes are static gates; the plain operating point converges.
-     - sweep and ripple at fast and slow_cold; pfd_static.
+     - sweep and ripple at fast and slow_cold; pfd_static, which tips a latch's balance before it
+       judges a node, and the planted fault pfd_yu_keeper_missing.
    * - 31
      - blocker
      - Against the DLL stage the fine slope gave a gain of 9.36, and the gated replica stage ran at
@@ -364,7 +365,8 @@ Review of the channel that converts at tt
      - major
      - No document named the untrimmed trim code. With trim[3:0] = 0000 the typical sweep fails
        1.5 LSB, and at ff, 125 C, 1.98 V it fails 3 LSB.
-     - README names code 1000 as untrimmed.
+     - README names code 1000 as untrimmed. At code 1000 the sweep at ff, 125 C, 1.98 V gives
+       1.50 LSB (doc/simulation.rst, crossed corners). The code 0000 cases were not simulated.
      - pending (sweep_error, crossed_corners).
 
 Departures from the plan

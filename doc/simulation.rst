@@ -72,10 +72,10 @@ alone.
      - none
      - a few seconds
    * - pfd_static
-     - about 110 (reg12, bias_gen, pfd, cp, input drivers), op
-     - eight operating points
-     - none
-     - a few seconds
+     - about 110 (reg12, bias_gen, pfd, cp, input drivers)
+     - eight 60 ns runs, each from its operating point
+     - 20 ps
+     - 28 s of wall time for ten corners side by side
    * - line_mc, each of 10 samples
      - about 200 (line and the old tap loads)
      - nine 8 ns runs of a bisection, one 9 ns run at 5 ps
@@ -148,57 +148,150 @@ commit 107ec4b), and signoff/pending lists both budgets.
 Crossed corners
 ---------------
 
-The short block benches were run once at five corners that the specification's ranges allow
-beyond the four of the sign-off, with ``signoff sim signoff/crossed/figdal_crossed.toml BENCH
---corner C`` at commit 937c48b's netlists (``make crossed`` repeats it with the lock bench). The
-pump bench takes its vctrl from the four locked corners by rail and temperature, so at the
-crossed corners it runs at the nearest locked corner's lock point.
+Each block's short bench was run once at six corners that the specification's ranges allow beyond
+the four of the sign-off (signoff/crossed/figdal_crossed.toml), with ``signoff sim
+signoff/crossed/figdal_crossed.toml BENCH --corner C`` on the netlists of commit f07fcae, and the
+sweep was run there as well. pfd_static was run with the bench of commit 567d1f6. ``make crossed``
+repeats the short benches and ``make crossed-sweep`` the sweep. All six corners lock:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Process, temperature, supply, passives
-     - ota phase margin
-     - pump zero-charge phase
-     - cp_match
-     - pfd_static
+     - lock_time
+     - line_delay_error
+     - Lock vctrl
    * - fast_hot_low
      - ff, 125 C, 1.62 V, low
-     - 94.6 deg
-     - -3.8 ps
-     - 1.11 % (misses 1 %)
-     - 0 floating
+     - 0.53 us
+     - -0.15 %
+     - 0.895 V
+   * - fast_hot_high
+     - ff, 125 C, 1.98 V, low
+     - 0.51 us
+     - -0.06 %
+     - 0.877 V
    * - typical_rc_high
      - tt, 25 C, 1.8 V, high
-     - 91.1 deg
-     - +2.3 ps
-     - 0.19 %
-     - 0 floating
+     - 0.55 us
+     - +0.02 %
+     - 0.948 V
    * - typical_rc_low
      - tt, 25 C, 1.8 V, low
-     - 91.1 deg
-     - +2.3 ps
-     - 0.17 %
-     - 0 floating
+     - 0.49 us
+     - +0.01 %
+     - 0.949 V
    * - slow_cold_rc_low
      - ss, -40 C, 1.62 V, low
-     - 92.0 deg
-     - -6.1 ps
-     - 0.88 %
-     - 4 at mid-rail with hold_n high and both inputs low (a latch state of the operating point)
+     - 0.60 us
+     - -0.14 %
+     - 1.117 V
    * - slow_hot_rc_low
      - ss, 125 C, 1.62 V, low
-     - 94.2 deg
-     - +2.2 ps
-     - 0.54 %
-     - 0 floating
+     - 0.70 us
+     - +0.03 %
+     - 1.106 V
 
-Lock runs at fast_hot_low and slow_cold_rc_low were started at the lowest scheduling priority
-beside the clean-clone sign-off run and reached their 60-minute limit without a figure. The
-channel's sweep at ff, 125 C, 1.98 V converts every hit but fails the 3 LSB limit. The time
-amplifier and the seam bench were not run at the crossed corners. The misses are listed in
-signoff/pending (crossed_corners).
+The ota and pump decks take vctrl from the four locked corners by rail and temperature
+(benches/lock_points.spice), so under signoff fast_hot_low runs at slow's lock point (1.098 V)
+instead of its own. The figures below come from copies of the decks that signoff wrote, with
+vctrl set to each corner's own lock vctrl from the table above, run with ngspice outside signoff.
+cp_match sweeps vctrl from 0.875 to 1.125 V at every corner and is shown as signoff printed it,
+with its value at the corner's own lock vctrl beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ota phase margin
+     - pump zero-charge phase
+     - cp_match (at own lock vctrl)
+     - pfd_static
+   * - fast_hot_low
+     - 92.1 deg
+     - -4.4 ps
+     - 1.11 % at 1.125 V, misses 1 % (0.04 %)
+     - 0
+   * - fast_hot_high
+     - 90.8 deg
+     - -5.7 ps
+     - 0.17 % (0.17 %)
+     - 0, after four nodes at a latch's balance tipped
+   * - typical_rc_high
+     - 91.1 deg
+     - +2.3 ps
+     - 0.19 % (0.04 %)
+     - 0
+   * - typical_rc_low
+     - 91.1 deg
+     - +2.3 ps
+     - 0.17 % (0.03 %)
+     - 0
+   * - slow_cold_rc_low
+     - 92.1 deg
+     - -7.1 ps
+     - 0.88 % (0.77 %)
+     - 0, after four nodes at a latch's balance tipped
+   * - slow_hot_rc_low
+     - 94.4 deg
+     - +2.0 ps
+     - 0.54 % (0.40 %)
+     - 0
+
+The pfd_static miss that these corners showed first was the operating point resting on the
+balance of the up and dn latches, and the bench now tips it (doc/failures.rst).
+
+The ta bench holds vctrl at the typical lock value at every corner (ta_bench_operating_point).
+It gave a gain of 6.16 at fast_hot_low, 5.68 at fast_hot_high (where the fine count reaches all 24
+stages), 8.75 and 8.88 at typical_rc_high and typical_rc_low, no usable fit at slow_hot_rc_low
+(fine count 0) and no value at slow_cold_rc_low, where the fit divides by zero. The seam bench
+holds vctrl at 0.9514 V and both rails at 1.2 V from ideal sources (seam_bench_operating_point),
+so away from tt the line runs at 169 to 257 ps a stage. It gives no code error at any corner, tt
+included (seam_error). All of its 12 hits were accepted with a single flag at fast_hot_low,
+fast_hot_high and both typical_rc corners, 12 with 10 single flags at slow_hot_rc_low, and one,
+without a single flag, at slow_cold_rc_low, where 32 stages are longer than the clock period.
+
+The channel's sweep, each run starting from its own lock run at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sweep code error
+     - conversion_time
+     - vctrl drift over a run
+   * - fast_hot_low
+     - 3.19 LSB, misses 3 LSB
+     - 19.9 ns
+     - -0.58 mV
+   * - fast_hot_high
+     - 1.50 LSB
+     - 19.1 ns
+     - -0.88 mV
+   * - typical_rc_high
+     - 1.25 LSB
+     - 21.5 ns
+     - +0.91 mV
+   * - typical_rc_low
+     - 1.50 LSB
+     - 21.1 ns
+     - +1.29 mV
+   * - slow_cold_rc_low
+     - no code
+     - none
+     - vctrl runs to the 1.62 V rail
+   * - slow_hot_rc_low
+     - 3.75 LSB, misses 3 LSB
+     - 22.7 ns
+     - +11.2 mV
+
+Every hit converted except at slow_cold_rc_low. At fast_hot_low the error follows the front: -1.8
+to -0.8 LSB on fronts 1 to 7, up to +3.2 LSB on front 23 and back near zero on fronts 26 to 32.
+At fast_hot_high the error rises with the front as well, by about half as much. slow_hot_rc_low and slow_cold_rc_low repeat
+what slow and slow_cold show (vctrl_drift and slow_cold_lock_guard). At ff, 125 C and 1.98 V the
+sweep at trim code 1000 meets 3 LSB. The review reported a 3 LSB failure there together with the
+typical failure at trim code 0000, and that case was not simulated here. The misses are listed in signoff/pending (crossed_corners).
 
 Step limit
 ----------

@@ -47,13 +47,13 @@ signoff/pending lists every row that is not met and every part that is not built
 | ota_phase_margin | at least 60 deg | 91.1, 90.6, 93.4, 91.9 deg | tt, fast, slow, slow_cold | the same |
 | ta_gain | 7.76 to 8.24, extracted | 8.76 from the schematic bench; 6.38; no usable fit; no value (the bench holds the typical vctrl at every corner) | tt; fast; slow; slow_cold | the same; not drawn yet |
 | sweep_error_typ | at most 1.5 LSB | 1.44 LSB, all 16 hits converted | tt | `.ci/run` of commit e81c014 on a clean clone |
-| sweep_error | at most 3 LSB | 1.44 LSB at tt; 3.88 LSB at slow, all 16 converted, with vctrl moving 9.6 mV over a run; at fast no figure (one run was stopped by the out-of-memory killer; a development sweep of the same channel gave 1.63 LSB); at slow_cold no hit converts (the lock guard restarts the DLL 70 ns into each run, and done never comes); fails the limit at ff, 125 C, 1.98 V | all four | the same; the fast development sweep at commit 937c48b |
-| conversion_time | at most 25 ns | 21.1 ns at tt, 23.1 ns at slow, 19.9 ns at fast (development sweep); none at slow_cold | all four | the same |
-| ripple_code_shift | at most 1 LSB | 0 LSB at fast and at slow, every hit converted; at tt no figure (one run stopped by the out-of-memory killer); at slow_cold no hit converts (as in the sweep) | all four | the same |
+| sweep_error | at most 3 LSB | 1.44 LSB at tt and 1.63 LSB at fast; 3.88 LSB at slow, all 16 converted, with vctrl moving 9.6 mV over a run; at slow_cold no hit converts (the lock guard restarts the DLL 70 ns into each run, and done never comes); of the crossed corners, 1.50 LSB at ff, 125 C, 1.98 V, 3.19 LSB at ff, 125 C, 1.62 V and 3.75 LSB at ss, 125 C, 1.62 V with low passives | all four; crossed corners in doc/simulation.rst | `.ci/run` of commit f07fcae on a clean clone; `signoff sim` at the crossed corners |
+| conversion_time | at most 25 ns | 21.1 ns at tt, 19.9 ns at fast, 23.1 ns at slow; none at slow_cold | all four | `.ci/run` of commit f07fcae on a clean clone |
+| ripple_code_shift | at most 1 LSB | 0 LSB at tt, fast and slow, every hit converted; at slow_cold no hit converts (as in the sweep) | all four | the same |
 | power | at most 1.5 mW | no figure: signoff starts the power bench after every sweep and ripple, and its run had not ended at the bench's 45-minute limit; 2.75 mW in the `.ci/run` of commit fe99c20 | tt | the same |
 | pump_zero_charge_phase (own row) | +-10 ps | +2.1, +3.2, +2.6, -5.5 ps | tt, fast, slow, slow_cold | `.ci/run` of commit e81c014 on a clean clone |
 | pump_current_match (own row) | at most 1 % | 0.18, 0.08, 0.61, 0.95 % | tt, fast, slow, slow_cold | the same |
-| pfd_floating_nodes (own row) | 0 | 0 | every corner | the same |
+| pfd_floating_nodes (own row) | 0 | 0 | every corner, and the six crossed corners | `signoff sim` with the bench of commit 567d1f6 |
 | seam_error | at most 1 LSB | not shown yet: the seam bench has no time amplifier | tt | signoff/pending |
 
 The typical sweep of that run, offset removed (code minus ideal), with the front index and fine
@@ -92,8 +92,8 @@ fronts' by one gate, and tapb8, 16 and 24 also drive the lock guard (signoff/pen
 | `make typ` | the whole channel at the typical corner, 16 hits across the window in four runs of four, each code against its ideal |
 | `make test` | the CI check: netlists, logic, the tests of the measurement code, `signoff run` on every configuration, and the pending list |
 
-`make corners`, `make ripple`, `make power`, `make crossed` and `make step-check` run the longer records described
-in doc/simulation.rst.
+`make corners`, `make ripple`, `make power`, `make crossed`, `make crossed-sweep` and `make step-check` run the
+longer records described in doc/simulation.rst.
 
 The sign-off tool `signoff` is required; it judges every row of the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
