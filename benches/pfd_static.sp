@@ -27,9 +27,9 @@ vfix vctrl 0 1.05
 xpfd ref fb hold_n up dn vddl_dll vss pfd
 xcp up dn vctrl start nbias vdd vss cp
 
-* an operating point can rest on the unstable balance of the up and dn latches; 0.03 fC, about
-* ten times a node's kT/C charge, tips it in a few ns; at the second kick, 30 ns later, a driven
-* node returns within a ns while a node without a DC path keeps the few mV that it was moved
+* an operating point can rest on the unstable balance of the up and dn latches; 0.06 fC, about
+* twenty times the kT/C charge of 2 fF, tips it in a few ns; at the second kick, 30 ns later, a
+* driven node returns within a ns while a node without a DC path keeps the few mV it was moved
 ik_refi 0 xpfd.refi pulse(0 3n 1n 10p 10p 10p 30n)
 ik_fbi xpfd.fbi 0 pulse(0 3n 1n 10p 10p 10p 30n)
 ik_hold 0 xpfd.hold pulse(0 3n 1n 10p 10p 10p 30n)

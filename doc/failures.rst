@@ -424,18 +424,18 @@ At ss, -40 C and 1.62 V with low passives, and at ff, 125 C and 1.98 V, pfd_stat
 nodes at mid-rail with hold_n released and both inputs high: yu and yd at 0.67 V, up and dn at
 0.67 V and rst at 0.46 V. The operating point had settled on the unstable balance of the up and
 dn latches, which the static pfd holds by design. A transient from that point stays there, but a
-charge of 0.01 fC into yu tips it within a few ns (up low, dn high, rst low). Driven there from
+charge of 0.2 fC into yu tips it within a few ns (up low, dn high, rst low). Driven there from
 its held state through real edges, the pfd reaches a defined state at every one of the four
 locked corners and at ss, -40 C, 1.62 V with low passives, with the same up and dn levels as at
 tt at every sampled time. The pfd was left as it is.
 
-The bench now runs a 60 ns transient from each operating point and puts 0.03 fC into each of the
+The bench now runs a 60 ns transient from each operating point and puts 0.06 fC into each of the
 twelve judged nodes at 1 ns and again at 31 ns. The first charge tips a balance. A node counts as
 floating when it ends between 10 and 90 % of vddl, or when the second charge leaves it more than
 2 mV from where it was just before. Driven nodes keep less than 0.11 mV at all ten corners, and a
 copy of the pfd without the keeper of yu reads a floating yu at slow_cold, where it rests at
 0.81 V. That copy is the planted fault tests/faults/pfd_yu_keeper_missing.patch. At tt, fast and
-slow, leakage through the off PMOS holds yu at the rail, so the bench does not count it there.
+slow the bench does not count it. At tt, leakage through the off PMOS holds yu at the rail.
 
 Lock guard restart at slow and slow_cold
 ----------------------------------------

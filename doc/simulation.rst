@@ -151,7 +151,7 @@ Crossed corners
 Each block's short bench was run once at six corners that the specification's ranges allow beyond
 the four of the sign-off (signoff/crossed/figdal_crossed.toml), with ``signoff sim
 signoff/crossed/figdal_crossed.toml BENCH --corner C`` on the netlists of commit f07fcae, and the
-sweep was run there as well. pfd_static was run with the bench of commit 567d1f6. ``make crossed``
+sweep was run there as well. pfd_static was run with the bench of commit 758eba4. ``make crossed``
 repeats the short benches and ``make crossed-sweep`` the sweep. All six corners lock:
 
 .. list-table::

@@ -53,7 +53,7 @@ signoff/pending lists every row that is not met and every part that is not built
 | power | at most 1.5 mW | no figure: signoff starts the power bench after every sweep and ripple, and its run had not ended at the bench's 45-minute limit; 2.75 mW in the `.ci/run` of commit fe99c20 | tt | the same |
 | pump_zero_charge_phase (own row) | +-10 ps | +2.1, +3.2, +2.6, -5.5 ps | tt, fast, slow, slow_cold | `.ci/run` of commit e81c014 on a clean clone |
 | pump_current_match (own row) | at most 1 % | 0.18, 0.08, 0.61, 0.95 % | tt, fast, slow, slow_cold | the same |
-| pfd_floating_nodes (own row) | 0 | 0 | every corner, and the six crossed corners | `signoff sim` with the bench of commit 567d1f6 |
+| pfd_floating_nodes (own row) | 0 | 0 | every corner, and the six crossed corners | `signoff sim` with the bench of commit 758eba4 |
 | seam_error | at most 1 LSB | not shown yet: the seam bench has no time amplifier | tt | signoff/pending |
 
 The typical sweep of that run, offset removed (code minus ideal), with the front index and fine
