@@ -70,6 +70,7 @@ dowhile hold_level < 2
       let nodes = vector(12)
       let op_mid = 0
       let mid = 0
+      meas tran kick_rail find v(vddl_dll) at=30.9n
       let k = 0
       foreach node xpfd.refi xpfd.fbi xpfd.hold xpfd.xa xpfd.ya xpfd.armed xpfd.xu xpfd.yu xpfd.xd xpfd.yd xpfd.rst up
         let start_level = v($node)[0] / v(vddl_dll)[0]
@@ -80,7 +81,6 @@ dowhile hold_level < 2
         end
         let end_level = v($node)[last] / v(vddl_dll)[last]
         meas tran kick_before find v($node) at=30.9n
-        meas tran kick_rail find v(vddl_dll) at=30.9n
         let moved = abs(v($node)[last] - kick_before)
         if end_level > 0.5
           let moved = abs(v($node)[last] - v(vddl_dll)[last] - kick_before + kick_rail)
