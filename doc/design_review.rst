@@ -365,8 +365,8 @@ Review of the channel that converts at tt
      - major
      - No document named the untrimmed trim code. With trim[3:0] = 0000 the typical sweep fails
        1.5 LSB, and at ff, 125 C, 1.98 V it fails 3 LSB.
-     - README names code 1000 as untrimmed. At code 1000 the sweep at ff, 125 C, 1.98 V gives
-       1.50 LSB (doc/simulation.rst, crossed corners). The code 0000 cases were not simulated.
+     - README names code 1000 as untrimmed. At code 1000 the sweep at ff, 125 C, 1.98 V still
+       fails 3 LSB with hits 15.37 LSB apart.
      - pending (sweep_error, crossed_corners).
 
 Departures from the plan

@@ -47,7 +47,7 @@ signoff/pending lists every row that is not met and every part that is not built
 | ota_phase_margin | at least 60 deg | 91.1, 90.6, 93.4, 91.9 deg | tt, fast, slow, slow_cold | the same |
 | ta_gain | 7.76 to 8.24, extracted | 8.76 from the schematic bench; 6.38; no usable fit; no value (the bench holds the typical vctrl at every corner) | tt; fast; slow; slow_cold | the same; not drawn yet |
 | sweep_error_typ | at most 1.5 LSB | 1.44 LSB, all 16 hits converted | tt | `.ci/run` of commit e81c014 on a clean clone |
-| sweep_error | at most 3 LSB | 1.44 LSB at tt and 1.63 LSB at fast; 3.88 LSB at slow, all 16 converted, with vctrl moving 9.6 mV over a run; at slow_cold no hit converts (the lock guard restarts the DLL 70 ns into each run, and done never comes); of the crossed corners, 1.50 LSB at ff, 125 C, 1.98 V, 3.19 LSB at ff, 125 C, 1.62 V and 3.75 LSB at ss, 125 C, 1.62 V with low passives | all four; crossed corners in doc/simulation.rst | `.ci/run` of commit f07fcae on a clean clone; `signoff sim` at the crossed corners |
+| sweep_error | at most 3 LSB | 1.44 LSB at tt and 1.63 LSB at fast; 3.88 LSB at slow, all 16 converted, with vctrl moving 9.6 mV over a run; at slow_cold no hit converts (the lock guard restarts the DLL 70 ns into each run, and done never comes); of the crossed corners, 3.19 LSB at ff, 125 C, 1.62 V and 3.75 LSB at ss, 125 C, 1.62 V with low passives, and at ff, 125 C, 1.98 V 1.50 LSB with the sweep's hits but a failure of the limit with hits 15.37 LSB apart | all four; crossed corners in doc/simulation.rst | `.ci/run` of commit f07fcae on a clean clone; `signoff sim` at the crossed corners |
 | conversion_time | at most 25 ns | 21.1 ns at tt, 19.9 ns at fast, 23.1 ns at slow; none at slow_cold | all four | `.ci/run` of commit f07fcae on a clean clone |
 | ripple_code_shift | at most 1 LSB | 0 LSB at tt, fast and slow, every hit converted; at slow_cold no hit converts (as in the sweep) | all four | the same |
 | power | at most 1.5 mW | no figure: signoff starts the power bench after every sweep and ripple, and its run had not ended at the bench's 45-minute limit; 2.75 mW in the `.ci/run` of commit fe99c20 | tt | the same |
